@@ -12,8 +12,10 @@ build: seq
 # sequencer netlist for the transistor benches
 seq: build/seq/pp_seq.sp
 
-build/seq/pp_seq.sp: rtl/pp_seq.sv
-	@echo "sequencer build not written yet" && false
+build/seq/pp_seq.sp: rtl/pp_seq.sv tools/seq_synth.tcl tools/seq_spice.py
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/seq/pp_seq.synth.log -c tools/seq_synth.tcl
+	$(PYTHON) tools/seq_spice.py build/seq/pp_seq.json -o $@ --ports "clk strobe pd bias_en launch"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,71 @@
+* pp_bank: reference, 4-bit PMOS steering bank and line bias
+
+* Idle (bias_en low) cuts every branch and leaves vref, vpb, vbn and vbp floating on
+* their gate capacitance, so the next slot only recovers the droop. Each diode is
+* broken between drain and gate rather than at its source, so no switch drop sits in
+* a mirror. pd overrides bias_en and parks vbn at vdd and vbp at vss.
+* Junction areas follow the kit's single-finger rule: a = w*0.34u, p = 2*(w+0.34u).
+.subckt pp_bank iref code0 code1 code2 code3 bias_en pd vbn vbp vdd vss
+
+* control
+Xpdb pdb pd vdd vss sg13g2_inv_1
+Xbeb bias_enb bias_en vdd vss sg13g2_inv_1
+Xen en bias_enb pd vdd vss sg13g2_nor2_1
+Xenb enb en vdd vss sg13g2_inv_1
+Xcb0 codeb0 code0 vdd vss sg13g2_inv_1
+Xcb1 codeb1 code1 vdd vss sg13g2_inv_1
+Xcb2 codeb2 code2 vdd vss sg13g2_inv_1
+Xcb3 codeb3 code3 vdd vss sg13g2_inv_1
+
+* reference diode, 10 uA at about 0.2 V overdrive, 8 um2 for matching
+XMsi dref en iref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMref dref vref vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgr_n dref en vref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgr_p dref enb vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* half-scale copy into the PMOS bank diode (5 uA)
+XMnr dnr vref vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMnrs dpb en dnr vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bank diode, five units; its source switch has the same current density as the units'
+XMpbs spb enb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMpb dpb vpb spb vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMgb_n dpb en vpb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgb_p dpb enb vpb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* units of 1 uA: a base of 12, then 1, 2, 4 and 8
+XMus su enb vdd vdd sg13_lv_pmos w=27u l=0.13u ng=1 as=9.18p ad=9.18p ps=54.68u pd=54.68u
+XMubase dn vpb su vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMu0 u0 vpb su vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu1 u1 vpb su vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMu2 u2 vpb su vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMu3 u3 vpb su vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* steering, to the vbn diode or dumped to vss
+XMo0 dn codeb0 u0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd0 vss code0 u0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo1 dn codeb1 u1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd1 vss code1 u1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo2 dn codeb2 u2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd2 vss code2 u2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo3 dn codeb3 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd3 vss code3 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* vbn diode, 1/43 of a line starver (12u), so 12 to 27 uA sets 0.5 to 1.2 mA of starver drive
+XMdn dn vbn vss vss sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+XMgn_n dn en vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgn_p dn enb vbn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* vbp branch, the same current into a diode of 1/43 of a PMOS starver (24u)
+XMnb dnb vbn vss vss sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+XMnbs dp en dnb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdp dp vbp vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 as=0.1904p ad=0.1904p ps=1.8u pd=1.8u
+XMgp_n dp en vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgp_p dp enb vbp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* power-down parking, starvers fully on and mirrors at their rails
+XMpkn vbn pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpkp vbp pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpkr vref pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpkb vpb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends pp_bank

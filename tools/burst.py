@@ -1,0 +1,339 @@
+#!/usr/bin/env python3
+"""Burst figures (fc, bw10, swing, cycles) from ngspice wrdata records of v(ant)."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+STEP = 1e-12
+FRAME = 1_000_000
+BIN = 1.0 / (STEP * FRAME)
+BAND = (6.5e9, 8.0e9)
+LUMP_EDGE = 2e9
+HEADER = ["time", "v(ant)"]
+MIN_POINTS = 16
+MIN_SPAN = 1e-9
+
+
+class BurstError(ValueError):
+    pass
+
+
+# Records
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BurstError(f"{path}: cannot read ({error.strerror})") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if lines and [field.lower() for field in lines[0][1]] == HEADER:
+        lines = lines[1:]
+
+    rows = []
+    for number, fields in lines:
+        if len(fields) != 2:
+            raise BurstError(f"{path}:{number}: expected 2 columns, found {len(fields)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise BurstError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
+        if not all(map(math.isfinite, row)):
+            raise BurstError(f"{path}:{number}: not finite: {' '.join(fields)}")
+        rows.append(row)
+    if len(rows) < MIN_POINTS:
+        raise BurstError(f"{path}: {len(rows)} points, a record needs at least {MIN_POINTS}")
+
+    time, value = np.array(rows).T
+    step = np.diff(time)
+    if (step < 0).any():
+        number = lines[int(np.argmax(step < 0)) + 1][0]
+        raise BurstError(f"{path}:{number}: time goes backwards")
+    if time[-1] - time[0] < MIN_SPAN:
+        span = (time[-1] - time[0]) * 1e9
+        raise BurstError(f"{path}: record spans {span:.3g} ns, a record needs at least {MIN_SPAN * 1e9:g} ns")
+
+    # ngspice repeats a time point at breakpoints, so keep the last value of each
+    keep = np.append(step > 0, True)
+    return time[keep], value[keep]
+
+
+def resample(time, value):
+    count = int(math.floor((time[-1] - time[0]) / STEP + 1e-6)) + 1
+    return np.interp(time[0] + STEP * np.arange(count), time, value)
+
+
+# Spectrum
+
+def spectrum(time, value):
+    samples = resample(time, value)
+    if samples.size > FRAME:
+        frame = FRAME * STEP * 1e9
+        raise BurstError(f"record spans {samples.size * STEP * 1e9:.0f} ns, longer than the {frame:g} ns FFT frame")
+    magnitude = np.abs(np.fft.rfft(samples, FRAME))
+    if not magnitude.any():
+        raise BurstError("record is flat, no spectrum")
+    return BIN * np.arange(magnitude.size), magnitude
+
+
+def centre(magnitude):
+    return int(np.argmax(magnitude))
+
+
+def bw10(freq, magnitude, peak):
+    power = (magnitude / magnitude[peak]) ** 2
+    edges = []
+    for direction, side in ((1, "upper"), (-1, "lower")):
+        walk = power[peak::direction]
+        below = np.flatnonzero(walk <= 0.1)
+        if below.size == 0:
+            raise BurstError(f"power never falls 10 dB on the {side} side of fc")
+        index = below[0]
+        inner = 10 * math.log10(walk[index - 1])
+        outer = 10 * math.log10(max(walk[index], 1e-30))
+        offset = index - 1 + (-10 - inner) / (outer - inner)
+        edges.append(freq[peak] + direction * offset * BIN)
+    return edges[0] - edges[1]
+
+
+def lump_db(freq, magnitude, peak):
+    lump = magnitude[freq < LUMP_EDGE].max()
+    return 20 * math.log10(max(lump, 1e-15 * magnitude[peak]) / magnitude[peak])
+
+
+# Cycles
+
+def peaks(value):
+    levels = np.asarray(value, dtype=float).tolist()
+    hysteresis = (max(levels) - min(levels)) / 4
+    if hysteresis == 0:
+        return []
+
+    # A candidate is a maximum that has risen by the hysteresis. It is counted once
+    # the signal falls the hysteresis below it and dropped if the signal tops it first.
+    found, candidate, top, floor = [], None, 0.0, levels[0]
+    for index, level in enumerate(levels):
+        if candidate is not None:
+            if level > top:
+                candidate, top = index, level
+            elif level <= top - hysteresis:
+                found.append(candidate)
+                candidate, floor = None, level
+                continue
+        floor = min(floor, level)
+        if candidate is None and level - floor >= hysteresis:
+            candidate, top = index, level
+    return found
+
+
+def cycles(value):
+    return len(peaks(value))
+
+
+def swing(value):
+    value = np.asarray(value, dtype=float)
+    tops = peaks(value)
+    if len(tops) < 10:
+        raise BurstError(f"{len(tops)} cycles counted, the swing needs cycles 4 to 10")
+    # cycle k swing: counted maximum k less the lowest point before maximum k + 1
+    spans = [value[tops[k]] - value[tops[k]:tops[k + 1]].min() for k in range(3, 9)]
+    return float(np.median(spans))
+
+
+# Tuning
+
+def gap(fcs):
+    inside = sorted(fc for fc in fcs if BAND[0] < fc < BAND[1])
+    return float(np.diff([BAND[0], *inside, BAND[1]]).max())
+
+
+def reversals(ranges):
+    return sum(int(after <= before) for fcs in ranges for before, after in zip(fcs, fcs[1:]))
+
+
+def measure(time, value):
+    freq, magnitude = spectrum(time, value)
+    peak = centre(magnitude)
+    result = {"fc": freq[peak], "lump": lump_db(freq, magnitude, peak), "errors": []}
+    for name, figure in (("bw10", lambda: bw10(freq, magnitude, peak)), ("swing", lambda: swing(value))):
+        try:
+            result[name] = figure()
+        except BurstError as error:
+            result[name] = None
+            result["errors"].append(f"{name}: {error}")
+    return result
+
+
+def summarize(ranges):
+    codes = {f"r{r}_c{c:02d}": result for r, results in enumerate(ranges) for c, result in enumerate(results)}
+    inside = {name: result for name, result in codes.items() if BAND[0] <= result["fc"] <= BAND[1]}
+    if not inside:
+        raise BurstError("no code has its fc within 6.5 to 8.0 GHz")
+    for name, result in inside.items():
+        if result["errors"]:
+            raise BurstError(f"code {name} is in band but has no {'; '.join(result['errors'])}")
+
+    return {
+        "gap": gap(result["fc"] for result in codes.values()),
+        "reversals": reversals([[result["fc"] for result in results] for results in ranges]),
+        "bw10_min": min(result["bw10"] for result in inside.values()),
+        "bw10_max": max(result["bw10"] for result in inside.values()),
+        "swing_min": min(result["swing"] for result in inside.values()),
+        "lump_max": max(result["lump"] for result in codes.values()),
+        "codes_in_band": len(inside),
+    }
+
+
+# Benches
+
+def fc(time, value):
+    freq, magnitude = spectrum(time, value)
+    return freq[centre(magnitude)]
+
+
+def measure_file(folder, name, figure):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise BurstError(f"{path}: missing")
+    time, value = load(path)
+    try:
+        return figure(time, value)
+    except BurstError as error:
+        raise BurstError(f"{path}: {error}") from None
+
+
+def sweep(folder):
+    names = [[f"burst_r{r}_c{c:02d}.txt" for c in range(16)] for r in range(2)]
+    missing = [name for row in names for name in row if not (Path(folder) / name).is_file()]
+    if missing:
+        raise BurstError(f"{folder}: missing {', '.join(missing)}")
+
+    ranges, lines, notes = [], [], []
+    for r, row in enumerate(names):
+        ranges.append([])
+        for c, name in enumerate(row):
+            result = measure_file(folder, name, measure)
+            ranges[-1].append(result)
+            code = f"r{r}_c{c:02d}"
+            lines.append((f"fc_{code}_ghz", result["fc"] / 1e9))
+            if result["bw10"] is not None:
+                lines.append((f"bw10_{code}_mhz", result["bw10"] / 1e6))
+            if result["swing"] is not None:
+                lines.append((f"swing_{code}_mvpp", result["swing"] * 1e3))
+            lines.append((f"lump_{code}_db", result["lump"]))
+            notes += [f"{name}: out of band, no {error}" for error in result["errors"]]
+
+    summary = summarize(ranges)
+    lines += [
+        ("gap_mhz", summary["gap"] / 1e6),
+        ("reversals", summary["reversals"]),
+        ("bw10_min_mhz", summary["bw10_min"] / 1e6),
+        ("bw10_max_mhz", summary["bw10_max"] / 1e6),
+        ("swing_min_mvpp", summary["swing_min"] * 1e3),
+        ("lump_max_db", summary["lump_max"]),
+        ("codes_in_band", summary["codes_in_band"]),
+    ]
+    return lines, notes
+
+
+def code8(folder):
+    return [("fc_low_ghz", measure_file(folder, "burst_low.txt", fc) / 1e9),
+            ("fc_high_ghz", measure_file(folder, "burst_high.txt", fc) / 1e9)], []
+
+
+def windows(folder):
+    path = Path(folder) / "slots_windows.txt"
+    if not path.is_file():
+        raise BurstError(f"{path}: missing")
+    spans = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            name, start, stop = fields[0], float(fields[1]), float(fields[2])
+        except (IndexError, ValueError):
+            raise BurstError(f"{path}:{number}: expected 'name start stop'") from None
+        if len(fields) != 3 or not start < stop or name in spans:
+            raise BurstError(f"{path}:{number}: expected one 'name start stop' with start < stop")
+        spans[name] = (start, stop)
+    missing = {"first", "zero", "held", "bias_on"} - spans.keys()
+    if missing:
+        raise BurstError(f"{path}: no window for {', '.join(sorted(missing))}")
+    return spans
+
+
+def cut(time, value, start, stop):
+    if start < time[0] or stop > time[-1]:
+        raise BurstError(f"window {start:g} to {stop:g} s lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < MIN_POINTS:
+        raise BurstError(f"window {start:g} to {stop:g} s holds too few points")
+    return time[inside], value[inside]
+
+
+def slots(folder):
+    spans = windows(folder)
+
+    def burst(name):
+        def figure(time, value):
+            time, value = cut(time, value, *spans[name])
+            return fc(time, value), cycles(value)
+        return figure
+
+    def zero(time, value):
+        return np.ptp(cut(time, value, *spans["zero"])[1])
+
+    fc_first, cycles_first = measure_file(folder, "slots.txt", burst("first"))
+    fc_held, cycles_held = measure_file(folder, "slots.txt", burst("held"))
+    zero_vpp = measure_file(folder, "slots.txt", zero)
+    fc_bias_on, _ = measure_file(folder, "bias_on.txt", burst("bias_on"))
+    return [
+        ("cycles_one", cycles_first),
+        ("cycles_one", cycles_held),
+        ("cycles_first", cycles_first),
+        ("cycles_held", cycles_held),
+        ("zero_vpp_mv", zero_vpp * 1e3),
+        ("fc_first_ghz", fc_first / 1e9),
+        ("fc_held_ghz", fc_held / 1e9),
+        ("fc_bias_on_ghz", fc_bias_on / 1e9),
+        ("settle_error_pct", 100 * abs(fc_held - fc_bias_on) / fc_bias_on),
+        ("settle_first_pct", 100 * abs(fc_first - fc_bias_on) / fc_bias_on),
+    ], []
+
+
+COMMANDS = {"sweep": sweep, "code8": code8, "slots": slots}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in COMMANDS:
+        print("usage: burst.py sweep|code8|slots [DIR]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("burst.py: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    try:
+        lines, notes = COMMANDS[argv[1]](folder)
+        for name, value in lines:
+            if not math.isfinite(value):
+                raise BurstError(f"{name} is not finite")
+    except BurstError as error:
+        print(f"burst.py: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"burst.py: warning: {note}", file=sys.stderr)
+    for name, value in lines:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {float(value):.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
