@@ -51,15 +51,17 @@ XMd2 vss code2 u2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMo3 dn codeb3 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMd3 vss code3 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* vbn diode, 1/43 of a line starver (12u), so 12 to 27 uA sets 0.5 to 1.2 mA of starver drive
-XMdn dn vbn vss vss sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+* vbn diode, 1/26 of a line starver (12u)
+* The ratio puts code 8 of the high range near 5.5 GHz (typ), where the combiner
+* still passes its pulses; see the design notes.
+XMdn dn vbn vss vss sg13_lv_nmos w=0.47u l=0.13u ng=1 as=0.1598p ad=0.1598p ps=1.62u pd=1.62u
 XMgn_n dn en vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMgn_p dn enb vbn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* vbp branch, the same current into a diode of 1/43 of a PMOS starver (24u)
-XMnb dnb vbn vss vss sg13_lv_nmos w=0.28u l=0.13u ng=1 as=0.0952p ad=0.0952p ps=1.24u pd=1.24u
+* vbp branch, the same current into a diode of 1/26 of a PMOS starver (24u)
+XMnb dnb vbn vss vss sg13_lv_nmos w=0.47u l=0.13u ng=1 as=0.1598p ad=0.1598p ps=1.62u pd=1.62u
 XMnbs dp en dnb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdp dp vbp vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 as=0.1904p ad=0.1904p ps=1.8u pd=1.8u
+XMdp dp vbp vdd vdd sg13_lv_pmos w=0.94u l=0.13u ng=1 as=0.3196p ad=0.3196p ps=2.56u pd=2.56u
 XMgp_n dp en vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMgp_p dp enb vbp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

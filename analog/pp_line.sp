@@ -1,8 +1,8 @@
 * pp_line: 24-cell current-starved delay line
 
 * One cell: starved inverter, range cap and tap inverter
-* The tap inverter sits on the cell input, so cell k gives tap k-1 and the
-* 25th cell is a dummy that loads x24 like every other line node.
+* The tap buffer sits on the cell input, so cell k gives tap k-1. A lead cell in
+* front makes x0 a starved ramp like every other node, and a 25th cell loads x24.
 * Junction areas follow the kit's single-finger rule: a = w*0.34u, p = 2*(w+0.34u).
 .subckt pp_cell in out tap rsw vbn vbp vdd vss
 * starvers, wide so the top code at slow_cold is not stack-limited
@@ -15,17 +15,24 @@ XMn out in sn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 Xcr out rc cap_cmim w=2.6u l=2.6u
 * range switch, 3u keeps its on-resistance well under 1 kohm against the cap
 XMsw rc rsw vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* tap inverter, small so it loads the line little, strong enough for one NAND input
-XMtp tap in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtn tap in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* tap buffer, first stage
+* Its threshold sits low, near 1:1 rather than 2:1, because the starved rising ramp
+* has a slow tail. The ratio sets the level-1 pulse width: 1.2:1.2 gives +20% and
+* 1.4:1.0 gives -23% at code 8 (typ), so it is trimmed to the 10 nm.
+XMtap1p tapb in vdd vdd sg13_lv_pmos w=1.27u l=0.13u ng=1 as=0.4318p ad=0.4318p ps=3.22u pd=3.22u
+XMtap1n tapb in vss vss sg13_lv_nmos w=1.13u l=0.13u ng=1 as=0.3842p ad=0.3842p ps=2.94u pd=2.94u
+* second stage, fan-out 4 into the level-1 NAND input and its wire
+XMtap2p tap tapb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMtap2n tap tapb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 .ends pp_cell
 
-* Line: 24 cells, a 25th as the dummy load on x24
+* Line: 24 cells, a lead cell and a dummy
 * Wire estimates at 0.15 fF/um: 6 um of wire on each x plus the range cap plate.
-.subckt pp_line x0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 range vbn vbp vdd vss
+.subckt pp_line xin t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 range vbn vbp vdd vss
 * range 0 selects the low band, so the switches take its inverse
 Xrange rsw range vdd vss sg13g2_inv_1
 Cw_rsw rsw vss 22f
+Xc0 xin x0 tlead rsw vbn vbp vdd vss pp_cell
 Xc1 x0 x1 t0 rsw vbn vbp vdd vss pp_cell
 Xc2 x1 x2 t1 rsw vbn vbp vdd vss pp_cell
 Xc3 x2 x3 t2 rsw vbn vbp vdd vss pp_cell
@@ -51,6 +58,7 @@ Xc22 x21 x22 t21 rsw vbn vbp vdd vss pp_cell
 Xc23 x22 x23 t22 rsw vbn vbp vdd vss pp_cell
 Xc24 x23 x24 t23 rsw vbn vbp vdd vss pp_cell
 Xc25 x24 x25 t24 rsw vbn vbp vdd vss pp_cell
+Cw_x0 x0 vss 1.0f
 Cw_x1 x1 vss 1.0f
 Cw_x2 x2 vss 1.0f
 Cw_x3 x3 vss 1.0f
@@ -76,6 +84,7 @@ Cw_x22 x22 vss 1.0f
 Cw_x23 x23 vss 1.0f
 Cw_x24 x24 vss 1.0f
 Cw_x25 x25 vss 1.0f
-* dummy tap load, one NAND input and its wire
+* dummy tap loads, one NAND input and its wire
+Cw_tlead tlead vss 2.5f
 Cw_t24 t24 vss 2.5f
 .ends pp_line

@@ -1,5 +1,10 @@
 * putpulse: IR-UWB pulse generator, top level
 
+* levels above the leaf cells
+.include analog/pp_line.sp
+.include analog/pp_comb.sp
+.include analog/pp_driver.sp
+
 * Wire estimates at 0.15 fF/um from the floorplan: sequencer and bank beside the
 * line's input end, combiner along the line, driver at the output pad.
 .subckt putpulse clk strobe data code0 code1 code2 code3 range pd iref ant vdd vss
@@ -14,13 +19,13 @@ Cw_launch launch vss 7.5f
 * Analog core, also driven on its own by the sweep and code8 benches
 .subckt pp_core launch bias_en data code0 code1 code2 code3 range pd iref ant vdd vss
 Xbank iref code0 code1 code2 code3 bias_en pd vbn vbp vdd vss pp_bank
-Xook launch data x0 vdd vss pp_ook
-Xline x0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 range vbn vbp vdd vss pp_line
+Xook launch data xin vdd vss pp_ook
+Xline xin t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 range vbn vbp vdd vss pp_line
 Xcomb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 burst vdd vss pp_comb
 Xdrv burst ant vdd vss pp_driver
 
 * line input
-Cw_x0 x0 vss 1.5f
+Cw_xin xin vss 1.5f
 * bias wires run the 150 um length of the line
 Cw_vbn vbn vss 25f
 Cw_vbp vbp vss 25f

@@ -1,0 +1,18 @@
+* putpulse code8: code 8 of each range, bias held on
+
+.include benches/burst_tb.sp
+
+.control
+save v(ant)
+alterparam code=8
+alterparam band=0
+reset
+tran 1p 4.5n
+wrdata burst_low.txt v(ant)
+destroy all
+alterparam band=1
+reset
+tran 1p 4.5n
+wrdata burst_high.txt v(ant)
+.endc
+.end

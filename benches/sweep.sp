@@ -1,0 +1,18 @@
+* putpulse sweep: 32 isolated bursts with the bias held on
+
+.include benches/burst_tb.sp
+
+.control
+save v(ant)
+foreach r 0 1
+  foreach c 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+    alterparam band=$r
+    alterparam code=$c
+    reset
+    tran 1p 4.5n
+    wrdata burst_r{$r}_c{$c}.txt v(ant)
+    destroy all
+  end
+end
+.endc
+.end
