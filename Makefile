@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
+CORNER ?= typ
 
-.PHONY: all build seq test sim signoff ci clean
+.PHONY: all build seq test blocks sim signoff ci clean
 
 all: build
 
@@ -19,6 +20,20 @@ build/seq/pp_seq.sp: rtl/pp_seq.sv tools/seq_synth.tcl tools/seq_spice.py
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# line, combiner and driver alone, at one corner
+blocks: build
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+# whole circuit over its slots at typ, the main job
+sim: build
+	signoff sim $(CONFIG) slots --corner typ
+
+signoff: build
+	signoff run $(CONFIG)
+
+ci:
+	bash .ci/run
 
 clean:
 	rm -rf build spec

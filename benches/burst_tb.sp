@@ -8,6 +8,9 @@
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 
+* Tight truncation error lets the step grow in idle stretches and stay fine in a burst.
+.option trtol=1
+
 * supplies
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1

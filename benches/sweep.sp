@@ -9,7 +9,7 @@ foreach r 0 1
     alterparam band=$r
     alterparam code=$c
     reset
-    tran 1p 4.5n
+    tran 10p 7n 0 20p
     wrdata burst_r{$r}_c{$c}.txt v(ant)
     destroy all
   end

@@ -252,8 +252,9 @@ def test_summary_failures():
     low[3] = code(low[3]["fc"], swing=None, errors=["swing: 6 cycles counted"])
     with pytest.raises(burst.BurstError, match="r0_c03"):
         burst.summarize([low, high])
-    with pytest.raises(burst.BurstError, match="no code"):
-        burst.summarize([high, high])
+    empty = burst.summarize([high, high])
+    assert empty["codes_in_band"] == 0 and empty["gap"] == 1500e6
+    assert "bw10_min" not in empty and "swing_min" not in empty
 
 
 # Records
@@ -409,3 +410,12 @@ def test_slots_cli_bad_windows(tmp_path, windows):
         path.write_text(windows)
     result = run("slots", folder=tmp_path)
     assert result.returncode == 1 and result.stdout == ""
+
+
+def test_sweep_cli_out_of_band(tmp_path):
+    for r in range(2):
+        for c in range(16):
+            write(tmp_path / f"burst_r{r}_c{c:02d}.txt", *tone(5.0e9 + 0.02e9 * c + 0.5e9 * r, amplitude=0.1))
+    names = [name for name, _ in figures(run("sweep", str(tmp_path)))]
+    assert names[-4:] == ["gap_mhz", "reversals", "lump_max_db", "codes_in_band"]
+    assert "bw10_min_mhz" not in names and "swing_min_mvpp" not in names

@@ -172,21 +172,22 @@ def measure(time, value):
 def summarize(ranges):
     codes = {f"r{r}_c{c:02d}": result for r, results in enumerate(ranges) for c, result in enumerate(results)}
     inside = {name: result for name, result in codes.items() if BAND[0] <= result["fc"] <= BAND[1]}
-    if not inside:
-        raise BurstError("no code has its fc within 6.5 to 8.0 GHz")
     for name, result in inside.items():
         if result["errors"]:
             raise BurstError(f"code {name} is in band but has no {'; '.join(result['errors'])}")
 
-    return {
+    summary = {
         "gap": gap(result["fc"] for result in codes.values()),
         "reversals": reversals([[result["fc"] for result in results] for results in ranges]),
-        "bw10_min": min(result["bw10"] for result in inside.values()),
-        "bw10_max": max(result["bw10"] for result in inside.values()),
-        "swing_min": min(result["swing"] for result in inside.values()),
         "lump_max": max(result["lump"] for result in codes.values()),
         "codes_in_band": len(inside),
     }
+    # with no code in band the in-band figures are left out, so their rows read as unmeasured
+    if inside:
+        summary["bw10_min"] = min(result["bw10"] for result in inside.values())
+        summary["bw10_max"] = max(result["bw10"] for result in inside.values())
+        summary["swing_min"] = min(result["swing"] for result in inside.values())
+    return summary
 
 
 # Benches
@@ -229,15 +230,16 @@ def sweep(folder):
             notes += [f"{name}: out of band, no {error}" for error in result["errors"]]
 
     summary = summarize(ranges)
-    lines += [
-        ("gap_mhz", summary["gap"] / 1e6),
-        ("reversals", summary["reversals"]),
-        ("bw10_min_mhz", summary["bw10_min"] / 1e6),
-        ("bw10_max_mhz", summary["bw10_max"] / 1e6),
-        ("swing_min_mvpp", summary["swing_min"] * 1e3),
-        ("lump_max_db", summary["lump_max"]),
-        ("codes_in_band", summary["codes_in_band"]),
-    ]
+    lines += [("gap_mhz", summary["gap"] / 1e6), ("reversals", summary["reversals"])]
+    if summary["codes_in_band"]:
+        lines += [
+            ("bw10_min_mhz", summary["bw10_min"] / 1e6),
+            ("bw10_max_mhz", summary["bw10_max"] / 1e6),
+            ("swing_min_mvpp", summary["swing_min"] * 1e3),
+        ]
+    else:
+        notes.append("no code has its fc within 6.5 to 8.0 GHz, so bw10 and swing are not printed")
+    lines += [("lump_max_db", summary["lump_max"]), ("codes_in_band", summary["codes_in_band"])]
     return lines, notes
 
 
