@@ -16,6 +16,14 @@ Xcb0 codeb0 code0 vdd vss sg13g2_inv_1
 Xcb1 codeb1 code1 vdd vss sg13g2_inv_1
 Xcb2 codeb2 code2 vdd vss sg13g2_inv_1
 Xcb3 codeb3 code3 vdd vss sg13g2_inv_1
+Xog0 outg0 code0 en vdd vss sg13g2_nand2_1
+Xog1 outg1 code1 en vdd vss sg13g2_nand2_1
+Xog2 outg2 code2 en vdd vss sg13g2_nand2_1
+Xog3 outg3 code3 en vdd vss sg13g2_nand2_1
+Xdg0 dumpg0 codeb0 en vdd vss sg13g2_nand2_1
+Xdg1 dumpg1 codeb1 en vdd vss sg13g2_nand2_1
+Xdg2 dumpg2 codeb2 en vdd vss sg13g2_nand2_1
+Xdg3 dumpg3 codeb3 en vdd vss sg13g2_nand2_1
 
 * reference diode, 10 uA at about 0.2 V overdrive, 8 um2 for matching
 XMsi dref en iref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -27,29 +35,30 @@ XMgr_p dref enb vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMnr dnr vref vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMnrs dpb en dnr vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* bank diode, five units; its source switch has the same current density as the units'
-XMpbs spb enb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMpb dpb vpb spb vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* bank diode, five units
+* Sources of the diode and the units stay on vdd: a source switch lets the source
+* collapse in idle, and the gate-source charge then drags vpb down by 0.5 V.
+XMpb dpb vpb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMgb_n dpb en vpb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMgb_p dpb enb vpb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * units of 1 uA: a base of 12, then 1, 2, 4 and 8
-XMus su enb vdd vdd sg13_lv_pmos w=27u l=0.13u ng=1 as=9.18p ad=9.18p ps=54.68u pd=54.68u
-XMubase dn vpb su vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMu0 u0 vpb su vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMu1 u1 vpb su vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMu2 u2 vpb su vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMu3 u3 vpb su vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMubase ubase vpb vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMu0 u0 vpb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu1 u1 vpb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMu2 u2 vpb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMu3 u3 vpb vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* steering, to the vbn diode or dumped to vss
-XMo0 dn codeb0 u0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMd0 vss code0 u0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMo1 dn codeb1 u1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMd1 vss code1 u1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMo2 dn codeb2 u2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMd2 vss code2 u2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMo3 dn codeb3 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMd3 vss code3 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* steering, to the vbn diode or dumped to vss, both open in idle
+XMob dn enb ubase vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo0 dn outg0 u0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd0 vss dumpg0 u0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo1 dn outg1 u1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd1 vss dumpg1 u1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo2 dn outg2 u2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd2 vss dumpg2 u2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo3 dn outg3 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd3 vss dumpg3 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vbn diode, 1/26 of a line starver (12u)
 * The ratio puts code 8 of the high range near 5.5 GHz (typ), where the combiner
