@@ -14,9 +14,9 @@ let start = 79*tclk
 let stop = 142*tclk
 meas tran charge integ i(vsup) from=$&start to=$&stop
 meas tran iref_charge integ i(viref) from=$&start to=$&stop
-* the slot is 1 us; the strobes here are 63 clk cycles apart
+* energy over 63 clk cycles (1.0096 us) divided by the 1 us slot, in uW
 let supply = v(vsup)[0]
-let avg_uw = -charge*supply*1e6
+let avg_uw = -charge*supply*1e12
 let energy_pj = -charge*supply*1e12
 let iref_ua = iref_charge/(stop-start)*1e6
 echo "avg_uw = $&avg_uw"

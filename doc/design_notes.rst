@@ -60,3 +60,34 @@ switching. The stages are now alternately skewed to a strong NMOS and a strong
 PMOS, so each widens the narrow phase, and the sixth stage drives the coupling
 capacitor. The code8 bench at typ then gave 12 cycles, 264 mV of swing and
 fc = 5.13 GHz at code 8 of the high range.
+
+Bank gate node drooping in idle
+-------------------------------
+
+The first bank cut its PMOS units and their diode with source switches. In idle the
+sources collapsed and the gate-source charge of the units dragged vpb from 0.64 V
+to 0.11 V within one slot (slots bench, typ). The sources now stay on vdd, and idle
+opens the steering switches on both sides (NAND-gated with the enable), so the
+units' drains float up instead.
+
+Held-bias slot sends no burst
+-----------------------------
+
+In the slots bench at typ the first slot after pd sends 11 or 12 cycles (11 at the
+default tolerances, 12 at reltol 1e-4), and the one-bit slot on held bias sends
+none. On held bias the line runs about 4% fast at launch (x0 to x25 in 2313 ps
+against 2400 ps), and the window in which the first tap pair is high shrinks from
+89 ps to 71 ps, which the level-1 NAND no longer passes at full swing. Both the
+combiner margin and the held-bias error are open. The settling of vbn and vbp after
+each enable, and the charge that the diode switches share with the held nodes, are
+the first places to look.
+
+Simulation settings
+-------------------
+
+The whole-circuit benches took over 20 minutes at a 20 ps step limit, about 7 ms of
+CPU a time point for some 800 PSP devices. With trtol = 1 the step limit can be
+100 ps in those benches, and 20 ps in the burst benches, and a bias-on burst at
+code 8 (high range, typ) reads the same fc within 0.04% and the same 12 cycles as at
+a 10 ps limit. A 50 ps limit at the default trtol lost the first cycle, so the limit
+is kept in every burst deck.
