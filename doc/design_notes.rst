@@ -78,9 +78,16 @@ default tolerances, 12 at reltol 1e-4), and the one-bit slot on held bias sends
 none. On held bias the line runs about 4% fast at launch (x0 to x25 in 2313 ps
 against 2400 ps), and the window in which the first tap pair is high shrinks from
 89 ps to 71 ps, which the level-1 NAND no longer passes at full swing. Both the
-combiner margin and the held-bias error are open. The settling of vbn and vbp after
-each enable, and the charge that the diode switches share with the held nodes, are
-the first places to look.
+combiner margin and the held-bias error are open.
+
+The bank's PMOS units were then shortened to 1u and the bank diode carries the full
+10 uA, so vpb now settles to within 0.1 mV of the first slot's value by the launch
+(slots bench, typ). vbn matches within 0.1 mV and vbp within 1.3 mV, yet the line
+on held bias still runs 4.5% fast (x0 to x25 in 2238 ps against 2344 ps), so the
+bias is no longer the cause. A suspect not yet shown is the floating bottom plate of
+each range cap in the high band, which the switch junction clamps on every edge,
+so its charge can carry from one burst to the next. Moving the switch to the line
+side of the cap left that plate without a DC path and the operating point failed.
 
 Simulation settings
 -------------------
