@@ -11,36 +11,36 @@ overshoots the rails). A dash is a level where no pulse crossed vdd/2.
 
 typ (tt, 1.2 V, 27 C)
 
-============  =====  =====  =====  =====  =====  ==========  =======  =======  =======
+============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
 range, code   p0     an0    bn0    cn0    burst  full pulses  d1 (%)   d5 (%)   ant mVpp
-============  =====  =====  =====  =====  =====  ==========  =======  =======  =======
-0, 0          117.8  123.6  130.7  138.0  144.6  12          109.9    108.4    278.3
-0, 15         92.7   96.4   102.5  109.0  115.8  12          101.7    31.0     289.4
-1, 0          87.3   88.4   93.1   98.9   105.8  12          108.7    107.6    271.9
-1, 15         74.1   65.5   50.7   \-     \-     0           0.4      0.0      0.01
-============  =====  =====  =====  =====  =====  ==========  =======  =======  =======
+============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
+0, 0          116.3  121.7  128.7  136.0  142.5  12           109.8    108.3    278.1
+0, 15         91.8   95.7   101.4  108.0  114.6  12           100.7    0.0      289.4
+1, 0          86.1   86.6   91.0   96.5   103.3  12           108.6    107.5    272.1
+1, 15         73.8   64.3   46.0   \-     \-     0            0.2      0.0      0.0
+============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
 
 slow_cold (ss, 1.08 V, 0 C, wcs caps)
 
-============  =====  =====  =====  =====  =====  ==========  =======  =======  =======
+============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
 range, code   p0     an0    bn0    cn0    burst  full pulses  d1 (%)   d5 (%)   ant mVpp
-============  =====  =====  =====  =====  =====  ==========  =======  =======  =======
-0, 0          168.8  178.3  191.4  204.2  215.2  6           113.7    112.6    167.3
-0, 15         140.7  147.9  160.2  173.1  184.4  12          110.1    107.3    187.7
-1, 0          101.4  \-     \-     \-     \-     0           0.0      0.0      0.004
-1, 15         107.3  55.9   \-     \-     \-     0           0.0      0.0      0.007
-============  =====  =====  =====  =====  =====  ==========  =======  =======  =======
+============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
+0, 0          166.0  175.5  188.0  200.8  212.1  6            113.1    112.4    167.0
+0, 15         139.3  146.1  158.3  171.1  182.7  12           106.9    93.2     174.3
+1, 0          102.4  \-     \-     \-     \-     0            0.0      0.0      0.0
+1, 15         107.4  54.0   \-     \-     \-     0            0.0      0.0      0.0
+============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
 
 fast_hot (ff, 1.32 V, 70 C, bcs caps)
 
-============  =====  =====  =====  =====  =====  ==========  =======  =======  =======
+============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
 range, code   p0     an0    bn0    cn0    burst  full pulses  d1 (%)   d5 (%)   ant mVpp
-============  =====  =====  =====  =====  =====  ==========  =======  =======  =======
-0, 0          90.8   94.3   98.7   103.2  108.3  12          107.6    105.9    401.0
-0, 15         66.8   68.3   71.3   74.8   79.3   12          98.2     0.0      412.2
-1, 0          75.8   78.3   82.3   86.5   91.3   12          105.6    104.5    412.8
-1, 15         56.0   52.3   49.3   44.6   43.8   12          92.2     0.0      416.2
-============  =====  =====  =====  =====  =====  ==========  =======  =======  =======
+============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
+0, 0          90.2   93.5   97.9   102.5  107.5  12           107.5    106.0    400.8
+0, 15         66.3   67.6   70.6   74.0   78.7   12           97.3     0.0      412.4
+1, 0          75.3   77.6   81.6   85.8   90.5   12           105.3    104.4    414.4
+1, 15         55.5   51.5   47.6   41.0   36.2   12           88.9     36.0     421.1
+============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
 
 Pulses widen by 5 to 8 ps at each merge level where they pass at all, and the
 combiner loses them where the level-1 pulse is under about 80 ps (typ) to 100 ps

@@ -22,14 +22,14 @@ it. A run named "pending" is listed in ``signoff/pending`` with its reason.
        the last two levels. Every merge NAND has a split stack, so a pulse sees the
        same devices on either input. An inverter follows each merge NAND instead of a
        NOR, and every tap has a two-stage buffer.
-     - ``make blocks`` is pending. The sweep and slots benches count the cycles at
-       ``ant``.
+     - ``make blocks`` at the three corners (``doc/blocks.rst``). The sweep and
+       slots benches count the cycles at ``ant``.
    * - DR2
      - A fan-out 4 driver at slow_cold reaches half the rail per carrier cycle.
      - serious
      - Six stages at fan-out 1.5, alternately skewed to restore the burst's duty.
-     - The swing row at slow_cold (sweep bench). The per-stage swing print of the
-       block bench is pending.
+     - The swing row at slow_cold (sweep bench), and the per-stage swing of
+       ``make blocks`` at the three corners.
    * - DR3
      - A 2 pF coupling capacitor lets the step lump near 0.24 GHz win the FFT.
      - serious

@@ -31,21 +31,21 @@ which is `make blocks`. The bench and corner that made each figure are named.
 
 | figure | value | limit | run | state |
 |---|---|---|---|---|
-| fc, high range code 8 | 5.14 GHz | 6.5 to 8.0 GHz band | sweep, typ | schematic |
-| clean bursts, low range | 2.59 to 4.44 GHz (codes 0 to 13) | | sweep, typ | schematic |
-| clean bursts, high range | 3.61 to 5.34 GHz (codes 0 to 9) | | sweep, typ | schematic |
+| fc, high range code 8 | 5.28 GHz | 6.5 to 8.0 GHz band | sweep, typ | schematic |
+| clean bursts, low range | 2.67 to 4.43 GHz (codes 0 to 12) | | sweep, typ | schematic |
+| clean bursts, high range | 3.72 to 5.28 GHz (codes 0 to 8) | | sweep, typ | schematic |
 | tuning gap in 6.5 to 8.0 GHz | 1500 MHz | at most 300 MHz | sweep, typ and fast_hot | schematic, unmet |
 | cycles, first slot after pd | 11 | 12 | slots, typ | schematic, unmet |
 | cycles, held-bias slot | no burst | 12 | slots, typ | schematic, unmet |
-| first-slot fc against bias-on fc | 0.0% | | slots, typ | schematic |
+| first-slot fc against bias-on fc | 0.02% | | slots, typ | schematic |
 | zero-bit slot | 0.013 mVpp | at most 5 mV | slots, typ | schematic, met |
-| slot energy at range 1 code 15 | 9.56 pJ (9.56 uW) | at most 20 uW | power, typ | schematic, met, but the burst does not form at that code |
+| slot energy at range 1 code 15 | 10.0 pJ (10.0 uW) | at most 20 uW | power, typ | schematic, met, but the burst does not form at that code |
 | iref pin current, averaged over that slot | 0.50 uA | | power, typ | schematic |
 | power-down current | 1.20 uA | at most 1 uA | pd, fast_hot | schematic, unmet |
-| fc sigma at code 8 | 29% low, 44% high | at most 3% | code8, typ, 30 samples | schematic, unmet |
+| fc sigma at code 8 | 38% low, 54% high | at most 3% | code8, typ, 30 samples | schematic, unmet |
 | ant swing of a clean burst | 272 to 289 mVpp | | blocks, typ | schematic |
 | CPU of one isolated burst | about 10 s | 10 s | code8, typ, one thread | |
-| signoff run in CI | 558 s wall on 8 cores | 30 minutes | CI | |
+| signoff run in CI | 572 s wall on 8 cores | 30 minutes | CI | |
 
 The signoff run also waits on the model, the sequencer's own bench and flow, and
 the drawn core, which are not built yet. `signoff/pending` lists every open item with
