@@ -1,7 +1,7 @@
 * pp_line: 24-cell current-starved delay line
 
 * One cell: starved inverter, range cap and tap inverter
-* The tap buffer sits on the cell input, so cell k gives tap k-1. A lead cell in
+* The tap buffer sits on the cell input, so cell k gives tap k-1. A front cell in
 * front makes x0 a starved ramp like every other node, and a 25th cell loads x24.
 * Junction areas follow the kit's single-finger rule: a = w*0.34u, p = 2*(w+0.34u).
 .subckt pp_cell in out tap rsw vbn vbp vdd vss
@@ -26,13 +26,13 @@ XMtap2p tap tapb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68
 XMtap2n tap tapb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 .ends pp_cell
 
-* Line: 24 cells, a lead cell and a dummy
+* Line: 24 cells, a front cell and a dummy
 * Wire estimates at 0.15 fF/um: 6 um of wire on each x plus the range cap plate.
 .subckt pp_line xin t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 range vbn vbp vdd vss
 * range 0 selects the low band, so the switches take its inverse
 Xrange rsw range vdd vss sg13g2_inv_1
 Cw_rsw rsw vss 22f
-Xc0 xin x0 tlead rsw vbn vbp vdd vss pp_cell
+Xc0 xin x0 tfront rsw vbn vbp vdd vss pp_cell
 Xc1 x0 x1 t0 rsw vbn vbp vdd vss pp_cell
 Xc2 x1 x2 t1 rsw vbn vbp vdd vss pp_cell
 Xc3 x2 x3 t2 rsw vbn vbp vdd vss pp_cell
@@ -85,6 +85,6 @@ Cw_x23 x23 vss 1.0f
 Cw_x24 x24 vss 1.0f
 Cw_x25 x25 vss 1.0f
 * dummy tap loads, one NAND input and its wire
-Cw_tlead tlead vss 2.5f
+Cw_tfront tfront vss 2.5f
 Cw_t24 t24 vss 2.5f
 .ends pp_line

@@ -19,7 +19,7 @@ Level-1 pulses too narrow from a sharp x0
 -----------------------------------------
 
 The first NAND pair saw x0 straight from the OOK buffer, a sharp edge, so cell 1
-switched faster than the others and the first pulse was narrow. A lead cell now
+switched faster than the others and the first pulse was narrow. A front cell now
 drives x0, so every tap sees a starved ramp.
 
 Tap inverter skew

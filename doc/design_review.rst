@@ -111,7 +111,7 @@ Four further cases were worked from the plan alone.
      - The first burst after pd left W cycles late, and no row saw it.
      - serious
      - ``bias_en`` resets to 1 and pd overrides it in the bank, so start-up begins
-       when pd falls and every slot keeps the two-cycle lead. The wait from pd to
+       when pd falls and every slot keeps two cycles from bias on to launch. The wait from pd to
        the first strobe is 200 ns in the benches.
      - The slots bench sends a one in the first slot and prints ``cycles_first``
        and ``settle_first_pct``.

@@ -2,7 +2,7 @@
 // A strobe opens the kit clock gate, and a small counter then walks through
 // five gated clock edges: bias on at c0, launch at c2, both off at c3, idle
 // and gate closed at c4. After power-down the bias is held on until the
-// first slot's c3, so the first burst sees the same bias lead as every other.
+// first slot's c3, so the first burst also has its bias on well before launch.
 
 module pp_seq (
     input  logic clk,
