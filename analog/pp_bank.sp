@@ -37,7 +37,7 @@ XMnrs dpb en dnr vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 
 * bank diode, ten units and 8% more, which trims the unit to 0.93 uA
 * The units are 1u long, so vpb carries about 160 fF and settles in about 2 ns after
-* each enable; at 2u it took over 30 ns and left the line 4% fast at launch.
+* each enable; at 2u it took over 30 ns and was still 1 mV off at launch.
 * Sources of the diode and the units stay on vdd: a source switch lets the source
 * collapse in idle, and the gate-source charge then drags vpb down by 0.5 V.
 XMpb dpb vpb vdd vdd sg13_lv_pmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
@@ -63,7 +63,7 @@ XMo3 dn outg3 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMd3 vss dumpg3 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vbn diode, 1/26 of a line starver (12u)
-* The ratio puts code 8 of the high range near 5.5 GHz (typ), where the combiner
+* The ratio puts code 8 of the high range near 5.3 GHz (typ), where the combiner
 * still passes its pulses; see the design notes.
 XMdn dn vbn vss vss sg13_lv_nmos w=0.47u l=0.13u ng=1 as=0.1598p ad=0.1598p ps=1.62u pd=1.62u
 XMgn_n dn en vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

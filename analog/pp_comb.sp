@@ -7,7 +7,7 @@
 .subckt pp_cnand1 y a b vdd vss
 XMpa y a vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMpb y b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* stack, 4u each for a 25 ps edge into the merge input and 3 fF of wire
+* stack, 4u each, strong against the merge input and 3 fF of wire
 XMna y a mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMnb mid b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends pp_cnand1
@@ -16,7 +16,7 @@ XMnb mid b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 * The stack is split in two halves with the inputs in opposite order, so a pulse
 * sees the same stack whichever input it arrives on.
 .subckt pp_cnand y a b vdd vss
-* pull-ups start the pulse, wide to keep it within 10% of T/2
+* pull-ups start the pulse, three times a stack half
 XMpa y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMpb y b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * split stack, 2u halves

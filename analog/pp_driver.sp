@@ -36,7 +36,7 @@ XMn y a vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12
 .ends pp_dinv5
 
 .subckt pp_dinv6 y a vdd vss
-* final stage, about 120 ohm at typ into the 50 ohm loop
+* final stage, well inside the 300 ohm slow_cold budget (a 3.6u NMOS stage measured 210 ohm there)
 XMp y a vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMn y a vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends pp_dinv6

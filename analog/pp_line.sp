@@ -1,8 +1,8 @@
 * pp_line: 24-cell current-starved delay line
 
-* One cell: starved inverter, range cap and tap inverter
-* The tap buffer sits on the cell input, so cell k gives tap k-1. A front cell in
-* front makes x0 a starved ramp like every other node, and a 25th cell loads x24.
+* One cell: starved inverter, range cap and tap buffer
+* The tap buffer sits on the cell input, so cell k gives tap k-1. A front cell
+* makes x0 a starved ramp like every other node, and a 25th cell loads x24.
 * Junction areas follow the kit's single-finger rule: a = w*0.34u, p = 2*(w+0.34u).
 .subckt pp_cell in out tap rsw vbn vbp vdd vss
 * starvers, wide so the top code at slow_cold is not stack-limited

@@ -5,14 +5,15 @@ Block bench results
 bias held on (line, combiner and driver, with the bank and the OOK switch), one
 launch edge at codes 0 and 15 of both ranges, through ``tools/blocks.py``. The
 figures below are from schematic runs at each corner, made once outside CI. Widths
-are of the first pulse at each combiner level, taken at vdd/2, in ps. Stage swing is
+are of the first pulse at each combiner level, taken at vdd/2, in ps. The burst
+count is the number of pulses at the driver input that cross vdd/2. Stage swing is
 the smallest per-cycle peak-to-peak as a share of vdd (above 100% where a stage
 overshoots the rails). A dash is a level where no pulse crossed vdd/2.
 
 typ (tt, 1.2 V, 27 C)
 
 ============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
-range, code   p0     an0    bn0    cn0    burst  full pulses  d1 (%)   d5 (%)   ant mVpp
+range, code   p0     an0    bn0    cn0    burst  burst count  d1 (%)   d5 (%)   ant mVpp
 ============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
 0, 0          116.3  121.7  128.7  136.0  142.5  12           109.8    108.3    278.1
 0, 15         91.8   95.7   101.4  108.0  114.6  12           100.7    0.0      289.4
@@ -23,7 +24,7 @@ range, code   p0     an0    bn0    cn0    burst  full pulses  d1 (%)   d5 (%)   
 slow_cold (ss, 1.08 V, 0 C, wcs caps)
 
 ============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
-range, code   p0     an0    bn0    cn0    burst  full pulses  d1 (%)   d5 (%)   ant mVpp
+range, code   p0     an0    bn0    cn0    burst  burst count  d1 (%)   d5 (%)   ant mVpp
 ============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
 0, 0          166.0  175.5  188.0  200.8  212.1  6            113.1    112.4    167.0
 0, 15         139.3  146.1  158.3  171.1  182.7  12           106.9    93.2     174.3
@@ -34,7 +35,7 @@ range, code   p0     an0    bn0    cn0    burst  full pulses  d1 (%)   d5 (%)   
 fast_hot (ff, 1.32 V, 70 C, bcs caps)
 
 ============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
-range, code   p0     an0    bn0    cn0    burst  full pulses  d1 (%)   d5 (%)   ant mVpp
+range, code   p0     an0    bn0    cn0    burst  burst count  d1 (%)   d5 (%)   ant mVpp
 ============  =====  =====  =====  =====  =====  ===========  =======  =======  ========
 0, 0          90.2   93.5   97.9   102.5  107.5  12           107.5    106.0    400.8
 0, 15         66.3   67.6   70.6   74.0   78.7   12           97.3     0.0      412.4

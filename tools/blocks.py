@@ -58,7 +58,6 @@ def main(folder, vdd):
                 print(f"{tag}_{name}_worst_error_pct = {error:.4g}")
             else:
                 print(f"{tag}_{name}_pulses = 0")
-        print(f"{tag}_full_swing_pulses = {len(widths(time, nodes['burst'], vdd / 2))}")
         for name in DRIVER:
             cycle = swings(nodes[name], 12)
             low = 100 * min(cycle) / vdd if cycle else 0.0
