@@ -1,68 +1,63 @@
-// Bias sequencer for one pulse slot.
-// A strobe opens the kit clock gate, and a small counter then walks through
-// five gated clock edges: bias on at c0, launch at c2, both off at c3, idle
-// and gate closed at c4. After power-down the bias is held on until the
-// first slot's c3, so the first burst also has its bias on well before launch.
+// Slot sequencer of putpulse.
+// A strobe opens the kit clock gate, and a three-bit Johnson counter then takes
+// exactly six gated edges (c0 to c5) from idle back to idle, so no flop ever
+// samples strobe. Each output decodes two adjacent counter bits, and a Johnson
+// step changes one bit, so no output can glitch. After power-down the bias is
+// held on until the first slot's c3 to give the first burst a settled bias.
 
 module pp_seq (
     input  logic clk,
     input  logic strobe,
     input  logic pd,
     output logic bias_en,
+    output logic clear,
+    output logic fire,
     output logic launch
 );
 
-    // State code, bit 0 is the bias and bit 2 the launch
-    localparam logic [2:0] IDLE   = 3'b000;
-    localparam logic [2:0] BIAS   = 3'b001;
-    localparam logic [2:0] ARM    = 3'b011;
-    localparam logic [2:0] FIRE   = 3'b111;
-    localparam logic [2:0] TAIL   = 3'b010;
-
-    logic [2:0] state;
-    logic [2:0] state_next;
-    logic       wake;
+    // Counter states, 000 is idle
+    //   c0 001  bias_en, clear
+    //   c1 011  bias_en, fire
+    //   c2 111  bias_en, fire, launch
+    //   c3 110  launch
+    //   c4 100
+    //   c5 000
+    logic [2:0] count;
     logic       busy;
+    logic       awake;
+    logic       wake;
     logic       gated_clk;
 
-    assign busy = |state;
+    assign busy = count[0] | count[2];
 
     // Clock gate
-    // Only the gate latch sees strobe. A flop on gated_clk would see strobe
-    // fall before its own edge, which lags clk, so the counter simply
-    // advances on every gated edge and never looks at strobe.
     sg13g2_lgcp_1 clock_gate (
         .GCLK(gated_clk),
         .CLK (clk),
         .GATE(strobe | busy)
     );
 
-    // Slot counter
-    always_comb begin
-        case (state)
-            IDLE:    state_next = BIAS;
-            BIAS:    state_next = ARM;
-            ARM:     state_next = FIRE;
-            FIRE:    state_next = TAIL;
-            default: state_next = IDLE;
-        endcase
+    // Johnson counter
+    always_ff @(posedge gated_clk or posedge pd) begin
+        if (pd) count <= 3'b000;
+        else    count <= {count[1:0], ~count[2]};
     end
 
+    // Wake-up lead
+    // awake rises at the first c1, while count[0] already holds bias_en high.
     always_ff @(posedge gated_clk or posedge pd) begin
-        if (pd) state <= IDLE;
-        else    state <= state_next;
+        if (pd) awake <= 1'b0;
+        else    awake <= awake | count[0];
     end
 
-    // Wake after power-down
-    // Set by pd and cleared at the first c3, where bias bit and wake fall
-    // together, so the OR below cannot glitch.
-    always_ff @(posedge gated_clk or posedge pd) begin
-        if (pd) wake <= 1'b1;
-        else    wake <= wake & ~state[2];
-    end
+    // On entering pd, pd reaches the NOR directly and awake only after the
+    // flop's reset delay, so wake never pulses high.
+    assign wake = ~(pd | awake);
 
     // Outputs
-    assign bias_en = state[0] | wake;
-    assign launch  = state[2];
+    assign bias_en = count[0] | wake;
+    assign clear   = count[0] & ~count[1];
+    assign fire    = count[0] & count[1];
+    assign launch  = count[1] & count[2];
 
 endmodule

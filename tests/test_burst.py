@@ -175,6 +175,18 @@ def test_cycles_baseline():
     assert burst.cycles(-0.1 * np.exp(-time / 0.5e-9)) == 0
 
 
+def test_cycles_flat_noise():
+    time = grid(3e-9)
+    noise = np.random.default_rng(7).normal(0, 2e-6, time.size)
+    assert burst.cycles(noise) == 0
+
+
+@pytest.mark.parametrize("amplitude, expected", [(1.5e-3, 0), (4e-3, 11), (50e-3, 12)])
+def test_cycles_floor(amplitude, expected):
+    # 3, 8 and 100 mV peak to peak; at 8 mV the first crest rises only 4 mV from rest
+    assert burst.cycles(tone(7e9, amplitude=amplitude)[1]) == expected
+
+
 def test_swing_definition():
     # counted maximum k less the lowest point before maximum k + 1, median of cycles 4 to 9
     tops = [0.10 + 0.01 * k for k in range(1, 13)]
@@ -356,30 +368,32 @@ def test_sweep_cli_missing_file(sweep_folder, tmp_path):
     assert "burst_r1_c07.txt" in result.stderr and len(result.stderr.splitlines()) == 1
 
 
-def slots_folder(folder):
-    # one record holding three slots, then the bias-on run on its own
+def slots_folder(folder, returns=(4e-3, 1.5e-3)):
+    # one record holding three slots and the stretch after each burst, then the bias-on run on its own
+    names = ("first", "return_first", "zero", "held", "return_held")
+    shapes = ((7.07e9, 0.1), (1e9, returns[0] / 2), (1e9, 1e-3), (7.0e9, 0.1), (1e9, returns[1] / 2))
     parts, edges, start = [], [], 0.0
-    for freq in (7.07e9, None, 7.0e9):
-        time, value = tone(freq or 1e9, amplitude=0.1 if freq else 1e-3)
+    for freq, amplitude in shapes:
+        time, value = tone(freq, amplitude=amplitude)
         parts.append((time[:-1] + start, value[:-1]))
         edges.append((start + 0.1e-9, start + time[-1] - 0.1e-9))
         start += time[-1]
     write(folder / "slots.txt", np.concatenate([p[0] for p in parts]), np.concatenate([p[1] for p in parts]))
     write(folder / "bias_on.txt", *tone(7.02e9, amplitude=0.1))
-    names = ("first", "zero", "held")
     (folder / "slots_windows.txt").write_text(
         "".join(f"{name} {a:.6e} {b:.6e}\n" for name, (a, b) in zip(names, edges)) + f"bias_on 0 {edges[0][1]:.6e}\n")
 
 
-def test_slots_and_code8_cli(tmp_path):
+@pytest.mark.parametrize("returns", [(4e-3, 1.5e-3), (1.5e-3, 4e-3)])
+def test_slots_and_code8_cli(tmp_path, returns):
     for name, freq in (("burst_low", 6.6e9), ("burst_high", 7.9e9)):
         write(tmp_path / f"{name}.txt", *tone(freq, amplitude=0.1))
-    slots_folder(tmp_path)
+    slots_folder(tmp_path, returns)
 
     lines = figures(run("slots", folder=tmp_path))
     assert [name for name, _ in lines] == [
         "cycles_one", "cycles_one", "cycles_first", "cycles_held", "zero_vpp_mv", "fc_first_ghz",
-        "fc_held_ghz", "fc_bias_on_ghz", "settle_error_pct", "settle_first_pct"]
+        "fc_held_ghz", "fc_bias_on_ghz", "settle_error_pct", "settle_first_pct", "return_vpp_mv", "return_vpp_mv"]
     values = dict(lines)
     assert [value for name, value in lines if name == "cycles_one"] == [12, 12]
     assert values["fc_first_ghz"] == pytest.approx(7.07, rel=0.002)
@@ -387,6 +401,8 @@ def test_slots_and_code8_cli(tmp_path):
     assert values["zero_vpp_mv"] == pytest.approx(2.0, rel=0.01)
     assert values["settle_error_pct"] == pytest.approx(100 * 0.02 / 7.02, rel=0.1)
     assert values["settle_first_pct"] == pytest.approx(100 * 0.05 / 7.02, rel=0.1)
+    returned = [value for name, value in lines if name == "return_vpp_mv"]
+    assert returned == pytest.approx([1e3 * level for level in returns], rel=0.01)
 
     lines = figures(run("code8", str(tmp_path)))
     assert [name for name, _ in lines] == ["fc_low_ghz", "fc_high_ghz"]
@@ -394,12 +410,20 @@ def test_slots_and_code8_cli(tmp_path):
     assert dict(lines)["fc_high_ghz"] == pytest.approx(7.9, rel=0.002)
 
 
+RETURNS = "return_first 3e-9 4e-9\nreturn_held 4e-9 5e-9\n"
+
+
 @pytest.mark.parametrize("windows", [
     None,
-    "first 0 1e-9\nzero 1e-9 2e-9\nheld 2e-9 3e-9\n",
-    "first 0 1e-9\nzero 1e-9 2e-9\nheld 2e-9 3e-9\nbias_on 1e-9 0\n",
-    "first 0 1e-9\nzero 1e-9 x\nheld 2e-9 3e-9\nbias_on 0 1e-9\n",
-    "first 0 1e-9\nzero 1e-9 2e-9\nheld 2e-9 9e-6\nbias_on 0 1e-9\n",
+    "first 0 1e-9\nzero 1e-9 2e-9\nheld 2e-9 3e-9\n" + RETURNS,
+    "first 0 1e-9\nzero 1e-9 2e-9\nheld 2e-9 3e-9\nbias_on 1e-9 0\n" + RETURNS,
+    "first 0 1e-9\nzero 1e-9 x\nheld 2e-9 3e-9\nbias_on 0 1e-9\n" + RETURNS,
+    "first 0 1e-9\nzero 1e-9 2e-9\nheld 2e-9 9e-6\nbias_on 0 1e-9\n" + RETURNS,
+    "first 0 1e-9\nzero 1e-9 2e-9\nheld 2e-9 3e-9\nbias_on 0 1e-9\nreturn_first 3e-9 4e-9\n",
+    "first 0 1e-9\nzero 1e-9 2e-9\nheld 2e-9 3e-9\nbias_on 0 1e-9\nreturn_held 4e-9 5e-9\n",
+    "first 0 1e-9\nzero 1e-9 2e-9\nheld 2e-9 3e-9\nbias_on 0 1e-9\nreturn_first 3e-9\nreturn_held 4e-9 5e-9\n",
+    "first 0 1e-9\nzero 1e-9 2e-9\nheld 2e-9 3e-9\nbias_on 0 1e-9\nreturn_first 3e-9 4e-9\nreturn_held 5e-9 4e-9\n",
+    "first 0 1e-9\nzero 1e-9 2e-9\nheld 2e-9 3e-9\nbias_on 0 1e-9\nreturn_first 3e-9 4e-9\nreturn_held 4e-9 9e-6\n",
 ])
 def test_slots_cli_bad_windows(tmp_path, windows):
     slots_folder(tmp_path)
@@ -410,6 +434,7 @@ def test_slots_cli_bad_windows(tmp_path, windows):
         path.write_text(windows)
     result = run("slots", folder=tmp_path)
     assert result.returncode == 1 and result.stdout == ""
+    assert result.stderr.startswith("burst.py: ") and "Traceback" not in result.stderr
 
 
 def test_sweep_cli_out_of_band(tmp_path):

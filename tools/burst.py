@@ -16,6 +16,8 @@ LUMP_EDGE = 2e9
 HEADER = ["time", "v(ant)"]
 MIN_POINTS = 16
 MIN_SPAN = 1e-9
+MIN_CYCLE = 5e-3
+WINDOWS = ("first", "zero", "held", "bias_on", "return_first", "return_held")
 
 
 class BurstError(ValueError):
@@ -110,9 +112,8 @@ def lump_db(freq, magnitude, peak):
 
 def peaks(value):
     levels = np.asarray(value, dtype=float).tolist()
-    hysteresis = (max(levels) - min(levels)) / 4
-    if hysteresis == 0:
-        return []
+    # The 5 mV floor keeps the noise of a flat record from counting as cycles.
+    hysteresis = max((max(levels) - min(levels)) / 4, MIN_CYCLE)
 
     # A candidate is a maximum that has risen by the hysteresis. It is counted once
     # the signal falls the hysteresis below it and dropped if the signal tops it first.
@@ -264,7 +265,7 @@ def windows(folder):
         if len(fields) != 3 or not start < stop or name in spans:
             raise BurstError(f"{path}:{number}: expected one 'name start stop' with start < stop")
         spans[name] = (start, stop)
-    missing = {"first", "zero", "held", "bias_on"} - spans.keys()
+    missing = set(WINDOWS) - spans.keys()
     if missing:
         raise BurstError(f"{path}: no window for {', '.join(sorted(missing))}")
     return spans
@@ -288,12 +289,16 @@ def slots(folder):
             return fc(time, value), cycles(value)
         return figure
 
-    def zero(time, value):
-        return np.ptp(cut(time, value, *spans["zero"])[1])
+    def vpp(name):
+        def figure(time, value):
+            return np.ptp(cut(time, value, *spans[name])[1])
+        return figure
 
     fc_first, cycles_first = measure_file(folder, "slots.txt", burst("first"))
     fc_held, cycles_held = measure_file(folder, "slots.txt", burst("held"))
-    zero_vpp = measure_file(folder, "slots.txt", zero)
+    zero_vpp = measure_file(folder, "slots.txt", vpp("zero"))
+    return_first = measure_file(folder, "slots.txt", vpp("return_first"))
+    return_held = measure_file(folder, "slots.txt", vpp("return_held"))
     fc_bias_on, _ = measure_file(folder, "bias_on.txt", burst("bias_on"))
     return [
         ("cycles_one", cycles_first),
@@ -306,6 +311,8 @@ def slots(folder):
         ("fc_bias_on_ghz", fc_bias_on / 1e9),
         ("settle_error_pct", 100 * abs(fc_held - fc_bias_on) / fc_bias_on),
         ("settle_first_pct", 100 * abs(fc_first - fc_bias_on) / fc_bias_on),
+        ("return_vpp_mv", return_first * 1e3),
+        ("return_vpp_mv", return_held * 1e3),
     ], []
 
 
