@@ -183,7 +183,7 @@ def test_cycles_flat_noise():
 
 @pytest.mark.parametrize("amplitude, expected", [(1.5e-3, 0), (4e-3, 11), (50e-3, 12)])
 def test_cycles_floor(amplitude, expected):
-    # 3, 8 and 100 mV peak to peak; at 8 mV the first crest rises only 4 mV from rest
+    # 3, 8 and 100 mV peak to peak. At 8 mV the first crest rises only 4 mV from rest.
     assert burst.cycles(tone(7e9, amplitude=amplitude)[1]) == expected
 
 
