@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq test blocks sim signoff ci clean
+.PHONY: all build seq test blocks sim change signoff ci clean
 
 all: build
 
@@ -21,13 +21,17 @@ build/seq/pp_seq.sp: rtl/pp_seq.sv tools/seq_synth.tcl tools/seq_spice.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# line, combiner and driver alone, at one corner
+# line, tapers and combiner with the bias held on, at one corner
 blocks: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 # whole circuit over its slots at typ, the main job
 sim: build
 	signoff sim $(CONFIG) slots --corner typ
+
+# code and range changed between slots with no pd pulse, at one corner
+change: build
+	signoff sim $(CONFIG) change --corner $(CORNER)
 
 signoff: build
 	signoff run $(CONFIG)

@@ -7,29 +7,38 @@ save v(ant)
 let tclk = 1/62.4e6
 
 * one-bit slot right after pd, zero-bit slot, one-bit slot on held bias
-tran 10p 2.346u 0 100p
+* Strobes at clk 16, 79 and 142; each slot launches at its strobe's clk + 3 (c2), cuts
+* the stacks at + 4 (c3), lets the line return from + 5 (c4) and closes the gate at + 6.
+tran 10p 2.38u 0 100p
 wrdata slots.txt v(ant)
-let first0 = 16*tclk + 40n
-let first1 = 16*tclk + 62n
+let first0 = 19*tclk - 8n
+let first1 = 19*tclk + 14n
 let zero0 = 79*tclk
 let zero1 = 142*tclk - 10n
-let held0 = 142*tclk + 40n
-let held1 = 142*tclk + 62n
+let held0 = 145*tclk - 8n
+let held1 = 145*tclk + 14n
+let return_first0 = 20*tclk - 1n
+let return_first1 = 22*tclk + 2n
+let return_held0 = 146*tclk - 1n
+let return_held1 = 148*tclk + 2n
 echo "first $&first0 $&first1" > slots_windows.txt
 echo "zero $&zero0 $&zero1" >> slots_windows.txt
 echo "held $&held0 $&held1" >> slots_windows.txt
+echo "return_first $&return_first0 $&return_first1" >> slots_windows.txt
+echo "return_held $&return_held0 $&return_held1" >> slots_windows.txt
 destroy all
 
-* same code with the bias on for 330 ns before the launch, many time constants
+* same code with the bias on from pd release, 380 ns before the launch
 alterparam ks1=24
 alterparam ks2=1000
 alterparam ks3=1000
+alterparam ks4=1000
 alterparam data2=1
 reset
 tran 10p 455n 0 100p
 wrdata bias_on.txt v(ant)
-let on0 = 24*tclk + 40n
-let on1 = 24*tclk + 62n
+let on0 = 27*tclk - 8n
+let on1 = 27*tclk + 14n
 echo "bias_on $&on0 $&on1" >> slots_windows.txt
 .endc
 .end

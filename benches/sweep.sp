@@ -9,7 +9,8 @@ foreach r 0 1
     alterparam band=$r
     alterparam code=$c
     reset
-    tran 10p 7n 0 20p
+    * record from just before the launch, so the fire step stays out of the spectrum
+    tran 10p 8n 1.8n 20p
     wrdata burst_r{$r}_c{$c}.txt v(ant)
     destroy all
   end

@@ -2,8 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work against the specification and the locked
-limits. The table keeps each finding, what was changed, and the run that now covers
-it. A run named "pending" is listed in ``signoff/pending`` with its reason.
+limits, and again after the first cut showed that no gate in this kit toggles at
+8 GHz at the slow corner. The tables keep each finding, what was changed, and the
+test or run that now covers it. A run named "pending" is listed in
+``signoff/pending`` with its reason.
+
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +23,27 @@ it. A run named "pending" is listed in ``signoff/pending`` with its reason.
      - A NAND4 and NOR3 tree stretches each 62 ps pulse past the 125 ps period at
        8 GHz, so the burst merges into one pulse.
      - serious
-     - Two-input merges only, interleaved so that pulses stay 6T and 3T apart until
-       the last two levels. Every merge NAND has a split stack, so a pulse sees the
-       same devices on either input. An inverter follows each merge NAND instead of a
-       NOR, and every tap has a two-stage buffer.
+     - Superseded by DR11. No gate toggles at the carrier rate any more. Every tap,
+       taper and stack gate makes one forward transition a burst, and the carrier
+       forms only at the output node.
      - ``make blocks`` at the three corners (``doc/blocks.rst``). The sweep and
        slots benches count the cycles at ``ant``.
    * - DR2
      - A fan-out 4 driver at slow_cold reaches half the rail per carrier cycle.
      - serious
-     - Six stages at fan-out 1.5, alternately skewed to restore the burst's duty.
-     - The swing row at slow_cold (sweep bench), and the per-stage swing of
+     - Superseded by DR11. Each taper passes one edge a burst, skewed for it, and
+       its edge time is printed.
+     - The swing row at slow_cold (sweep), and the gate edge times of
        ``make blocks`` at the three corners.
    * - DR3
      - A 2 pF coupling capacitor lets the step lump near 0.24 GHz win the FFT.
      - serious
-     - 0.40 pF coupling capacitor. Swing is the median per-cycle swing of cycles 4
-       to 9.
-     - ``tests/test_burst.py`` (227 MHz and 1.5 GHz high-pass cases), and the sweep
-       bench prints ``lump_max_db``.
+     - The burst is now bipolar around the mid-rail node, so the step that made the
+       lump is gone, and the 3 pF coupling capacitor follows DR16. Swing is the
+       median per-cycle swing of cycles 4 to 9. The sweep prints the largest bin
+       below 2 GHz against the carrier for every code.
+     - ``tests/test_burst.py`` (227 MHz and 1.5 GHz high-pass cases), and
+       ``lump_max_db`` of the sweep.
    * - DR4
      - Counting maxima by their rise alone reads 13 cycles on an AC-coupled burst.
      - serious
@@ -60,30 +67,30 @@ it. A run named "pending" is listed in ``signoff/pending`` with its reason.
      - Collapsing the bias every slot costs about 7.7 pJ and cannot settle in 32 ns.
      - serious
      - Idle cuts every branch and holds the gate nodes. pd parks them at the rails.
-       The sequencer holds the bias on from pd release until the first slot ends.
+       The sequencer holds the bias on from pd release until the first slot's c3.
      - The slots bench (bias_startup at every corner, first slot after pd).
        The 30-sample code8 run.
    * - DR8
      - A top code aimed at 8.8 GHz at typ lands at 7 to 7.6 GHz at slow_cold.
      - serious
-     - The first run of the design was the top code at slow_cold. The band is not
-       closed yet, see ``doc/design_notes.rst``.
-     - The sweep at slow_cold (tuning_gap, pending). Crossings are pending.
+     - The design starts from the band edges (DR20). The first run of the new line
+       was its top code at slow_cold (``doc/design_notes.rst``).
+     - The sweep at slow_cold (tuning_gap). Crossings are pending.
    * - DR9
      - The clock gate on the free-running clock costs 1.4 pJ a slot, not 0.5.
      - minor
-     - Budget raised to 2.5 pJ, taken from the margin.
-     - The power bench. Its sequencer share is not printed yet (pending).
+     - Budget raised to 2.6 pJ, taken from the margin.
+     - The power bench prints the sequencer's share of the slot energy.
    * - DR10
      - The plan's CPU figures add up to 27 minutes on 8 cores.
      - minor
      - One isolated burst is about 10 s of CPU.
      - The wall time of each configuration in the CI log.
 
-Second review
--------------
+Second review of the first cut
+------------------------------
 
-Four further cases were worked from the plan alone.
+Four further cases were worked from the first cut's plan alone.
 
 .. list-table::
    :header-rows: 1
@@ -98,27 +105,172 @@ Four further cases were worked from the plan alone.
      - After a code change the held bias still carries the old code, so the first
        burst leaves at the wrong frequency.
      - serious
-     - The datasheet will require a pd pulse after any code change or strobe pause.
-       No run changes code yet.
-     - pending (``code_change``)
+     - The bias nodes settle from the held value to the new code within the 32 ns
+       from c0 to the launch, so no pd pulse is needed.
+     - ``benches/change.sp`` (code 15 to 0 and back, range 1 to 0), recorded in
+       ``doc/design_notes.rst``.
    * - R2.2
      - The combiner's and driver's inner nets carried no wire estimate.
      - serious
-     - The gates and stages are now leaf cells, and ``pp_comb``, ``pp_driver`` and
-       ``pp_line`` are levels with a wire capacitor on every inner net.
+     - Every net between blocks carries a wire capacitor in ``putpulse.sp``, and
+       the levels carry one on each inner net they own.
      - Every bench includes those levels.
    * - R2.3
      - The first burst after pd left W cycles late, and no row saw it.
      - serious
-     - ``bias_en`` resets to 1 and pd overrides it in the bank, so start-up begins
-       when pd falls and every slot keeps two cycles from bias on to launch. The wait from pd to
-       the first strobe is 200 ns in the benches.
+     - ``bias_en`` rises when pd falls and stays high until the first slot's c3, so
+       every slot keeps two cycles from c0 to the launch. The first strobe comes at
+       least 200 ns after pd falls.
      - The slots bench sends a one in the first slot and prints ``cycles_first``
        and ``settle_first_pct``.
    * - R2.4
      - bias_startup is measured one slot after a full start-up, before the held
        error builds up over many slots.
      - serious
-     - Not fixed. The bank's diodes are small, so the settling time constant is a
-       few ns, but no run shows the steady state yet.
+     - Not fixed. The diodes and the starver gates recover from their droop within
+       the 32 ns lead, but no run shows the steady state over many slots yet.
      - pending (``bias_steady_state``)
+
+Third review: the carrier at the output node
+--------------------------------------------
+
+The first cut's runs showed three faults of the plan itself (DR11 to DR13). The plan
+was revised to form the carrier at the output node, and the revision was read twice
+more by hand (DR14 to DR27).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - DR11
+     - FO1 is 42 ps at slow_cold, so a NAND pulse tree and an inverter driver lose
+       every pulse under 80 to 100 ps. The first cut's band ended at 5.3 GHz at typ
+       and slow_cold sent no burst.
+     - serious
+     - One skewed taper a tap, 24 two-transistor window stacks on the output node
+       and a 3 pF coupling capacitor. Nothing but the output node switches at the
+       carrier rate.
+     - The sweep at the three corners (swing, tuning_gap), and ``make blocks``
+       (gate edge times, windows, node swing).
+   * - DR12
+     - A base of 12 units makes the first code step 7.7%, 500 to 600 MHz in band,
+       and the first cut's fc at a fixed code moved 2.9 times over corners.
+     - serious
+     - Superseded by DR20.
+     - The sweep at the three corners (tuning_gap, tuning_monotonic), and the cell
+       delays of ``make blocks``.
+   * - DR13
+     - The cycle count's hysteresis is a quarter of the record's own peak-to-peak,
+       so a flat held-bias slot read 33 cycles.
+     - serious
+     - A maximum counts only with a rise and fall of a quarter of the peak-to-peak
+       and at least 5 mV.
+     - ``tests/test_burst.py``: a flat record with microvolt noise and a 3 mV burst
+       count 0, a 100 mV burst counts 12.
+   * - DR14
+     - The energy ledger's 3.8 pJ for line, tapers and stacks is short by about
+       5 pJ at the trial sizes.
+     - serious
+     - The ledger is rebuilt from measured shares, and the power bench prints each
+       block's share.
+     - The power row at typ, with ``share_*_pj``.
+   * - DR15
+     - A 20 uA vbn diode at L = 0.13u is 0.18u wide and alone adds about 11% of fc
+       sigma.
+     - serious
+     - Each bias diode is a series stack of 16 starver units, which matches at
+       about 20 uA and tracks the starvers over corners. The arithmetic stands
+       beside the sizes in ``pp_bank.sp``.
+     - code8 with 30 samples at typ, and the power row.
+   * - DR16
+     - Width and coupling capacitance alone give about 100 mV at any width, and
+       more width breaks the power row.
+     - serious
+     - Tapers skewed for the forward edge, eight fingers on the stacks and last
+       taper stages, the window balance trimmed at the first taper stage, and a
+       3 pF coupling capacitor.
+     - The swing row at slow_cold, and ``make blocks`` (edge times, windows, node
+       capacitance, node walk).
+   * - DR17
+     - When launch falls, the node-side stack gates swing back and couple a ghost
+       burst into the node, and slow returns let neighbouring stacks overlap.
+     - serious
+     - The footer and header open at c3 on fire, and launch falls at c4, so the
+       return passes with the node cut off. fire passes the OOK switch like launch.
+     - The slots bench prints ``return_vpp_mv`` over each return edge at every
+       corner (design target 5 mV).
+   * - DR18
+     - With the starvers on in pd the line leaks about 0.26 uA, the tapers about
+       1.1 uA and a floating node about 0.4 uA.
+     - minor
+     - A footer or header on every taper stage's return device and on the stacks,
+       all off in pd.
+     - The pd row at fast_hot, with ``share_*_na`` by block.
+   * - DR19
+     - The CPU list left out code8 and the power run, about 70 minutes of CPU.
+     - minor
+     - Both are counted, and ``signoff run`` runs its benches side by side.
+     - The wall time of each configuration in the CI log.
+   * - DR20
+     - A mirror of 3u-long diodes into 0.13u starvers drifted 2.1 times, and t0
+       spreads like FO1, so fc at a fixed code moved 2.2 times over corners and
+       neither corner covered the band.
+     - serious
+     - The ranges split the corners (high range at slow_cold, low range at
+       fast_hot). The diodes are stacks of starver units, and the cells are skewed
+       for their forward edge to bring t0 down.
+     - ``benches/mirror.sp`` at the three corners and the fitted law in
+       ``doc/design_notes.rst``. The sweep at the three corners.
+   * - DR21
+     - Skew assigned by cell index puts every forward edge through the weak device
+       when x0 falls on the launch edge.
+     - serious
+     - Each cell is skewed by the direction of its own output on the launch edge.
+     - ``make blocks`` prints the rising and falling cell delays at codes 0 and 15
+       at the three corners.
+   * - DR22
+     - Two ratios (t0 and drift) do not secure the gap: 45 ps and 1.3 times can
+       leave 321 MHz.
+     - serious
+     - The line and mirror are accepted by the worst gap of the first-order model
+       from their own measured law at the three corners (at most 250 MHz).
+     - ``tools/band_plan.py`` on the law of ``benches/law.sp``, recorded in
+       ``doc/design_notes.rst``, and the sweep at the three corners.
+   * - DR23
+     - The output node's trunk and the coupling capacitor's plate were left out of
+       the swing estimate.
+     - serious
+     - The node is a port of ``pp_comb``, with its trunk (20 fF) in ``putpulse.sp``
+       and the plate's substrate capacitance (25 fF) on ``ant``.
+     - The swing row at slow_cold, and the node capacitance of ``make blocks``.
+   * - DR24
+     - A range plate left at +0.35 V by the last return edge is still there 1 us
+       later at slow_cold, while a bias-on burst starts from 0 V.
+     - serious
+     - In the high range the range switches also close from c0 to c1 (``clear``),
+       so every launch starts with the plates at 0 V.
+     - The slots bench (bias_startup), with the plate voltages at each launch
+       recorded in ``doc/design_notes.rst``.
+   * - DR25
+     - The power ledger used a top code the law does not reach and a bias option
+       not yet chosen.
+     - minor
+     - The ledger is rebased on the measured shares at the design's own top code.
+     - The power row at typ.
+   * - DR26
+     - Skewed cells raise the line's power-down leakage, because each cell's
+       strong device is the one that is off.
+     - minor
+     - The starvers are off in pd, and the weak unstarved devices hold every tap
+       at its idle level.
+     - The pd row at fast_hot with each block's share.
+   * - DR27
+     - The crossings paired ss with wcs caps and ff with bcs caps only.
+     - minor
+     - ss with bcs caps and ff with wcs caps join the crossings.
+     - pending (``crossings``)

@@ -444,3 +444,56 @@ def test_sweep_cli_out_of_band(tmp_path):
     names = [name for name, _ in figures(run("sweep", str(tmp_path)))]
     assert names[-4:] == ["gap_mhz", "reversals", "lump_max_db", "codes_in_band"]
     assert "bw10_min_mhz" not in names and "swing_min_mvpp" not in names
+
+
+# Code change
+
+def change_folder(folder, slot_freqs=(7.0e9, 6.3e9), reference_freqs=(7.07e9, 6.3e9)):
+    # two slots in one record, each with its own bias-on run
+    names = ("c15_r1_after_pd", "c0_r1_after_c15")
+    references = ("on_c15_r1", "on_c0_r1")
+    parts, edges, start = [], [], 0.0
+    for freq in slot_freqs:
+        time, value = tone(freq, amplitude=0.1)
+        parts.append((time[:-1] + start, value[:-1]))
+        edges.append((start + 0.1e-9, start + time[-1] - 0.1e-9))
+        start += time[-1]
+    write(folder / "change.txt", np.concatenate([p[0] for p in parts]), np.concatenate([p[1] for p in parts]))
+    lines = [f"{name} {a:.6e} {b:.6e}\n" for name, (a, b) in zip(names, edges)]
+    for reference, freq in zip(references, reference_freqs):
+        time, value = tone(freq, amplitude=0.1)
+        write(folder / f"{reference}.txt", time, value)
+        lines.append(f"{reference} 0 {time[-1]:.6e}\n")
+    (folder / "change_windows.txt").write_text("".join(lines))
+
+
+@pytest.mark.parametrize("slot_freqs, reference_freqs", [
+    ((7.0e9, 6.3e9), (7.07e9, 6.3e9)),
+    ((7.07e9, 6.237e9), (7.07e9, 6.3e9)),
+])
+def test_change_cli(tmp_path, slot_freqs, reference_freqs):
+    change_folder(tmp_path, slot_freqs, reference_freqs)
+    lines = figures(run("change", str(tmp_path)))
+    values = dict(lines)
+    assert [name for name, _ in lines][-1] == "change_error_max_pct"
+    assert values["cycles_c15_r1_after_pd"] == 12 and values["cycles_c0_r1_after_c15"] == 12
+    assert values["fc_c15_r1_after_pd_ghz"] == pytest.approx(slot_freqs[0] / 1e9, rel=0.002)
+    assert values["fc_on_c0_r1_ghz"] == pytest.approx(6.3, rel=0.002)
+    # one slot 1% off its bias-on burst and the other on it, in both orders
+    assert values["change_error_max_pct"] == pytest.approx(1.0, abs=0.15)
+
+
+@pytest.mark.parametrize("damage", ["reference_window", "reference_file", "no_slot"])
+def test_change_cli_rejects(tmp_path, damage):
+    change_folder(tmp_path)
+    windows = tmp_path / "change_windows.txt"
+    if damage == "reference_window":
+        windows.write_text("".join(line for line in windows.read_text().splitlines(True)
+                                   if not line.startswith("on_c0_r1")))
+    elif damage == "reference_file":
+        (tmp_path / "on_c15_r1.txt").unlink()
+    else:
+        windows.write_text("".join(line for line in windows.read_text().splitlines(True) if line.startswith("on_")))
+    result = run("change", str(tmp_path))
+    assert result.returncode != 0 and result.stdout == ""
+    assert result.stderr.startswith("burst.py:")

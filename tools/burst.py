@@ -249,8 +249,8 @@ def code8(folder):
             ("fc_high_ghz", measure_file(folder, "burst_high.txt", fc) / 1e9)], []
 
 
-def windows(folder):
-    path = Path(folder) / "slots_windows.txt"
+def windows(folder, name="slots_windows.txt", required=WINDOWS):
+    path = Path(folder) / name
     if not path.is_file():
         raise BurstError(f"{path}: missing")
     spans = {}
@@ -265,7 +265,7 @@ def windows(folder):
         if len(fields) != 3 or not start < stop or name in spans:
             raise BurstError(f"{path}:{number}: expected one 'name start stop' with start < stop")
         spans[name] = (start, stop)
-    missing = set(WINDOWS) - spans.keys()
+    missing = set(required) - spans.keys()
     if missing:
         raise BurstError(f"{path}: no window for {', '.join(sorted(missing))}")
     return spans
@@ -280,26 +280,28 @@ def cut(time, value, start, stop):
     return time[inside], value[inside]
 
 
+def burst_in(spans, name):
+    # fc and cycle count of the burst inside one named window
+    def figure(time, value):
+        time, value = cut(time, value, *spans[name])
+        return fc(time, value), cycles(value)
+    return figure
+
+
 def slots(folder):
     spans = windows(folder)
-
-    def burst(name):
-        def figure(time, value):
-            time, value = cut(time, value, *spans[name])
-            return fc(time, value), cycles(value)
-        return figure
 
     def vpp(name):
         def figure(time, value):
             return np.ptp(cut(time, value, *spans[name])[1])
         return figure
 
-    fc_first, cycles_first = measure_file(folder, "slots.txt", burst("first"))
-    fc_held, cycles_held = measure_file(folder, "slots.txt", burst("held"))
+    fc_first, cycles_first = measure_file(folder, "slots.txt", burst_in(spans, "first"))
+    fc_held, cycles_held = measure_file(folder, "slots.txt", burst_in(spans, "held"))
     zero_vpp = measure_file(folder, "slots.txt", vpp("zero"))
     return_first = measure_file(folder, "slots.txt", vpp("return_first"))
     return_held = measure_file(folder, "slots.txt", vpp("return_held"))
-    fc_bias_on, _ = measure_file(folder, "bias_on.txt", burst("bias_on"))
+    fc_bias_on, _ = measure_file(folder, "bias_on.txt", burst_in(spans, "bias_on"))
     return [
         ("cycles_one", cycles_first),
         ("cycles_one", cycles_held),
@@ -316,12 +318,34 @@ def slots(folder):
     ], []
 
 
-COMMANDS = {"sweep": sweep, "code8": code8, "slots": slots}
+def change(folder):
+    # each slot window names the bias-on run of its own code and range: c0_r1_after_c15 -> on_c0_r1
+    spans = windows(folder, "change_windows.txt", ())
+    slots = [name for name in spans if not name.startswith("on_")]
+    if not slots:
+        raise BurstError(f"{folder}: change_windows.txt names no slot")
+
+    lines, errors = [], []
+    for name in slots:
+        reference = "on_" + name.split("_after_")[0]
+        if reference not in spans:
+            raise BurstError(f"change_windows.txt: no window {reference} for slot {name}")
+
+        fc_slot, count = measure_file(folder, "change.txt", burst_in(spans, name))
+        fc_on, _ = measure_file(folder, f"{reference}.txt", burst_in(spans, reference))
+        error = 100 * abs(fc_slot - fc_on) / fc_on
+        errors.append(error)
+        lines += [(f"cycles_{name}", count), (f"fc_{name}_ghz", fc_slot / 1e9),
+                  (f"fc_{reference}_ghz", fc_on / 1e9), (f"error_{name}_pct", error)]
+    return lines + [("change_error_max_pct", max(errors))], []
+
+
+COMMANDS = {"sweep": sweep, "code8": code8, "slots": slots, "change": change}
 
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in COMMANDS:
-        print("usage: burst.py sweep|code8|slots [DIR]", file=sys.stderr)
+        print("usage: burst.py sweep|code8|slots|change [DIR]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
