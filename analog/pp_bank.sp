@@ -1,84 +1,123 @@
-* pp_bank: reference, 4-bit PMOS steering bank and line bias
+* pp_bank: reference, 4-bit PMOS steering bank and stacked bias diodes
 
-* Idle (bias_en low) cuts every branch and leaves vref, vpb, vbn and vbp floating on
-* their gate capacitance, so the next slot only recovers the droop. Each diode is
-* broken between drain and gate rather than at its source, so no switch drop sits in
-* a mirror. pd overrides bias_en and parks vbn at vdd and vbp at vss.
-* Junction areas follow the kit's single-finger rule: a = w*0.34u, p = 2*(w+0.34u).
+* Idle (bias_en low) opens the iref path and every branch and breaks each diode between
+* drain and gate, so vref, vpb, vbn and vbp hold on their gate capacitance. pd parks vbn
+* at vss and vbp at vdd, which turns every starver off.
+
+* Matching at typ, code 8 (sigma of the current, gm/I from the operating point):
+*   reference pair, 16u x 8u each: 3.9 mV um x sqrt(2/128 um2) = 0.49 mV, x 10.5/V = 0.51%
+*   bank diode 17.7u x 2u against 25 units of 1u x 2u: 2.2 x sqrt(1/35.4 + 1/50) = 0.48 mV,
+*   x 10.7/V = 0.52%
+*   vbn stack, 16 x 16u x 0.13u = 33 um2: 0.68 mV, x 10.5/V at the starver = 0.71%
+*   copy stack, the same area: 0.68 mV, x 13/V = 0.88%, PMOS side only
+*   vbp stack, 16 x 24u x 0.13u = 50 um2: 0.31 mV, x 8.9/V = 0.28%, PMOS side only
+* The common part (1.0%) moves fc by 0.54 of its size at code 8 (k/I over the cell delay),
+* 0.55%, and the PMOS side (0.9%) moves half the period, 0.25%. Each cell's starver (2.7 mV
+* NMOS, 1.25 mV PMOS) averages over 24 cells to 0.23%. About 0.7% of fc in all.
 .subckt pp_bank iref code0 code1 code2 code3 bias_en pd vbn vbp vdd vss
 
-* control
+* enables
 Xpdb pdb pd vdd vss sg13g2_inv_1
-Xbeb bias_enb bias_en vdd vss sg13g2_inv_1
+Xbiasb bias_enb bias_en vdd vss sg13g2_inv_1
 Xen en bias_enb pd vdd vss sg13g2_nor2_1
 Xenb enb en vdd vss sg13g2_inv_1
-Xcb0 codeb0 code0 vdd vss sg13g2_inv_1
-Xcb1 codeb1 code1 vdd vss sg13g2_inv_1
-Xcb2 codeb2 code2 vdd vss sg13g2_inv_1
-Xcb3 codeb3 code3 vdd vss sg13g2_inv_1
-Xog0 outg0 code0 en vdd vss sg13g2_nand2_1
-Xog1 outg1 code1 en vdd vss sg13g2_nand2_1
-Xog2 outg2 code2 en vdd vss sg13g2_nand2_1
-Xog3 outg3 code3 en vdd vss sg13g2_nand2_1
-Xdg0 dumpg0 codeb0 en vdd vss sg13g2_nand2_1
-Xdg1 dumpg1 codeb1 en vdd vss sg13g2_nand2_1
-Xdg2 dumpg2 codeb2 en vdd vss sg13g2_nand2_1
-Xdg3 dumpg3 codeb3 en vdd vss sg13g2_nand2_1
+Xsel0 selb0 code0 en vdd vss sg13g2_nand2_1
+Xsel1 selb1 code1 en vdd vss sg13g2_nand2_1
+Xsel2 selb2 code2 en vdd vss sg13g2_nand2_1
+Xsel3 selb3 code3 en vdd vss sg13g2_nand2_1
 
-* reference diode, 10 uA at about 0.2 V overdrive, 8 um2 for matching
-XMsi dref en iref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMref dref vref vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMgr_n dref en vref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMgr_p dref enb vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* reference, 10 uA, long for matching and a low drain-voltage drift
+XMrefsw iref en dref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMref dref vref vss vss sg13_lv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMrefn dref en vref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrefp dref enb vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* full-scale copy into the PMOS bank diode (10 uA), for a fast vpb
-XMnr dnr vref vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMnrs dpb en dnr vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* full copy into the bank diode; the bank diode sets the unit, 0.55 uA at slow_cold
+XMcopy dcopy vref vss vss sg13_lv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcopysw dbank en dcopy vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbank dbank vpb vdd vdd sg13_lv_pmos w=16.9u l=2u ng=4 as=4.4785p ad=3.211p ps=27.47u pd=18.42u
+XMbankn dbank en vpb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbankp dbank enb vpb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* bank diode, ten units and 8% more, which trims the unit to 0.93 uA
-* The units are 1u long, so vpb carries about 160 fF and settles in about 2 ns after
-* each enable; at 2u it took over 30 ns and was still 1 mV off at launch.
-* Sources of the diode and the units stay on vdd: a source switch lets the source
-* collapse in idle, and the gate-source charge then drags vpb down by 0.5 V.
-XMpb dpb vpb vdd vdd sg13_lv_pmos w=5.4u l=1u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
-XMgb_n dpb en vpb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMgb_p dpb enb vpb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* units of 1u x 2u: a base of 17 units, then 1, 2, 4 and 8
+* Small units keep vpb near 0.6 pF, so a held-bias slot settles within 32 ns.
+XMbase ubase vpb vdd vdd sg13_lv_pmos w=17u l=2u ng=4 as=4.505p ad=3.23p ps=27.62u pd=18.52u
+XMunit0 unit0 vpb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMunit1 unit1 vpb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMunit2 unit2 vpb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMunit3 unit3 vpb vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* units of 1 uA: a base of 12, then 1, 2, 4 and 8
-XMubase ubase vpb vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMu0 u0 vpb vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMu1 u1 vpb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMu2 u2 vpb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMu3 u3 vpb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* steering into the vbn diode; an unselected unit is cut and draws nothing
+XMbasesw dn enb ubase vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMunitsw0 dn selb0 unit0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMunitsw1 dn selb1 unit1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMunitsw2 dn selb2 unit2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMunitsw3 dn selb3 unit3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* steering, to the vbn diode or dumped to vss, both open in idle
-XMob dn enb ubase vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMo0 dn outg0 u0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMd0 vss dumpg0 u0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMo1 dn outg1 u1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMd1 vss dumpg1 u1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMo2 dn outg2 u2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMd2 vss dumpg2 u2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMo3 dn outg3 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMd3 vss dumpg3 u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* vbn diode, 16 falling-cell starvers in series, so its current tracks the starver's
+* over corners (1.26 times from slow_cold to fast_hot at the starver, against 2.1 for
+* a long diode)
+XMdn0 dn vbn sn1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn1 sn1 vbn sn2 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn2 sn2 vbn sn3 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn3 sn3 vbn sn4 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn4 sn4 vbn sn5 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn5 sn5 vbn sn6 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn6 sn6 vbn sn7 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn7 sn7 vbn sn8 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn8 sn8 vbn sn9 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn9 sn9 vbn sn10 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn10 sn10 vbn sn11 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn11 sn11 vbn sn12 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn12 sn12 vbn sn13 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn13 sn13 vbn sn14 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn14 sn14 vbn sn15 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdn15 sn15 vbn vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMdnn dn en vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdnp dn enb vbn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* vbn diode, 1/26 of a line starver (12u)
-* The ratio puts code 8 of the high range near 5.3 GHz (typ), where the combiner
-* still passes its pulses; see the design notes.
-XMdn dn vbn vss vss sg13_lv_nmos w=0.47u l=0.13u ng=1 as=0.1598p ad=0.1598p ps=1.62u pd=1.62u
-XMgn_n dn en vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMgn_p dn enb vbn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* copy of the vbn current for the vbp diode, the same stack
+XMcn0 dc vbn sc1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn1 sc1 vbn sc2 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn2 sc2 vbn sc3 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn3 sc3 vbn sc4 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn4 sc4 vbn sc5 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn5 sc5 vbn sc6 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn6 sc6 vbn sc7 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn7 sc7 vbn sc8 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn8 sc8 vbn sc9 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn9 sc9 vbn sc10 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn10 sc10 vbn sc11 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn11 sc11 vbn sc12 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn12 sc12 vbn sc13 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn13 sc13 vbn sc14 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn14 sc14 vbn sc15 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcn15 sc15 vbn vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMcsw dp en dc vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* vbp branch, the same current into a diode of 1/26 of a PMOS starver (24u)
-XMnb dnb vbn vss vss sg13_lv_nmos w=0.47u l=0.13u ng=1 as=0.1598p ad=0.1598p ps=1.62u pd=1.62u
-XMnbs dp en dnb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdp dp vbp vdd vdd sg13_lv_pmos w=0.94u l=0.13u ng=1 as=0.3196p ad=0.3196p ps=2.56u pd=2.56u
-XMgp_n dp en vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMgp_p dp enb vbp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* vbp diode, 16 rising-cell starvers in series
+XMdp0 sp1 vbp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp1 sp2 vbp sp1 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp2 sp3 vbp sp2 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp3 sp4 vbp sp3 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp4 sp5 vbp sp4 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp5 sp6 vbp sp5 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp6 sp7 vbp sp6 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp7 sp8 vbp sp7 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp8 sp9 vbp sp8 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp9 sp10 vbp sp9 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp10 sp11 vbp sp10 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp11 sp12 vbp sp11 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp12 sp13 vbp sp12 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp13 sp14 vbp sp13 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp14 sp15 vbp sp14 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdp15 dp vbp sp15 vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMdpn dp en vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdpp dp enb vbp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* power-down parking, starvers fully on and mirrors at their rails
-XMpkn vbn pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpkp vbp pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpkr vref pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpkb vpb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* power-down levels, starvers and mirrors off
+XMpdn vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpdp vbp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpdref vref pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpdbank vpb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends pp_bank

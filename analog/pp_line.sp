@@ -1,90 +1,126 @@
-* pp_line: 24-cell current-starved delay line
+* pp_line: skewed current-starved delay line with range caps
 
-* One cell: starved inverter, range cap and tap buffer
-* The tap buffer sits on the cell input, so cell k gives tap k-1. A front cell
-* makes x0 a starved ramp like every other node, and a 25th cell loads x24.
-* Junction areas follow the kit's single-finger rule: a = w*0.34u, p = 2*(w+0.34u).
-.subckt pp_cell in out tap rsw vbn vbp vdd vss
-* starvers, wide so the top code at slow_cold is not stack-limited
-XMps sp vbp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XMns sn vbn vss vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* core, 2:1 for equal edges; larger than minimum to swamp the fixed tap, cap and wire load
-XMp out in sp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMn out in sn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* range load, about 10.5 fF, roughly the cell's own load so the low band sits near 0.7x
-Xcr out rc cap_cmim w=2.6u l=2.6u
-* range switch, 3u keeps its on-resistance well under 1 kohm against the cap
-XMsw rc rsw vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* tap buffer, first stage
-* Its threshold sits low, near 1:1 rather than 2:1, because the starved rising ramp
-* has a slow tail. The ratio sets the level-1 pulse width: 1.2:1.2 gives +20% and
-* 1.4:1.0 gives -23% at code 8 (typ), so it is trimmed to the 10 nm.
-XMtap1p tapb in vdd vdd sg13_lv_pmos w=1.27u l=0.13u ng=1 as=0.4318p ad=0.4318p ps=3.22u pd=3.22u
-XMtap1n tapb in vss vss sg13_lv_nmos w=1.13u l=0.13u ng=1 as=0.3842p ad=0.3842p ps=2.94u pd=2.94u
-* second stage, fan-out 4 into the level-1 NAND input and its wire
-XMtap2p tap tapb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMtap2n tap tapb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-.ends pp_cell
+* Each cell is skewed for the edge its output takes at launch, never by index.
+* Single fingers stay at or below 6u: the kit's PSP card loses current on wider fingers.
 
-* Line: 24 cells, a front cell and a dummy
-* Wire estimates at 0.15 fF/um: 6 um of wire on each x plus the range cap plate.
-.subckt pp_line xin t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 range vbn vbp vdd vss
-* range 0 selects the low band, so the switches take its inverse
-Xrange rsw range vdd vss sg13g2_inv_1
+* Falling cell: output falls on the launch edge
+.subckt pp_cell_fall in out plate rsw vbn vdd vss
+* starver, 4 times the core so full drive gives t0 of 35.8 ps at slow_cold
+XMstarve tail vbn vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* core, the forward pull-down
+XMcore out in tail vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* weak unstarved return device, it only restores the idle level between slots
+XMweak out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* range cap, about 10 fF, sets the low range about 1.4 times slower at typ
+* Its bottom plate sits on the switch, so the plate parasitic is shorted in the low range.
+Xrange out plate cap_cmim w=2.6u l=2.6u
+* switch, a few hundred ohms against the cap
+XMrange plate rsw vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+.ends pp_cell_fall
+
+* Rising cell: output rises on the launch edge
+.subckt pp_cell_rise in out plate rsw vbp vdd vss
+* starver and core at 1.5 times the falling cell's widths for the PMOS mobility
+XMstarve tail vbp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMcore out in tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* weak unstarved return device
+XMweak out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* range cap and switch, as in the falling cell
+Xrange out plate cap_cmim w=2.6u l=2.6u
+XMrange plate rsw vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+.ends pp_cell_rise
+
+* Line: front cell, 24 cells and a dummy on x24
+.subckt pp_line xin range clear x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15 x16 x17 x18 x19 x20 x21 x22 x23 x24 vbn vbp vdd vss
+
+* range switch gate, on in the low range and while clear is high
+* clear grounds every plate before each launch, so a held-bias launch in the high range
+* starts from the same plate voltage as a bias-on launch.
+Xrangegate rsw clear range vdd vss sg13g2_nand2b_2
+
+* front cell, 24 cells and the dummy load on x24
+Xcell0 xin x0 plate0 rsw vbn vdd vss pp_cell_fall
+Xcell1 x0 x1 plate1 rsw vbp vdd vss pp_cell_rise
+Xcell2 x1 x2 plate2 rsw vbn vdd vss pp_cell_fall
+Xcell3 x2 x3 plate3 rsw vbp vdd vss pp_cell_rise
+Xcell4 x3 x4 plate4 rsw vbn vdd vss pp_cell_fall
+Xcell5 x4 x5 plate5 rsw vbp vdd vss pp_cell_rise
+Xcell6 x5 x6 plate6 rsw vbn vdd vss pp_cell_fall
+Xcell7 x6 x7 plate7 rsw vbp vdd vss pp_cell_rise
+Xcell8 x7 x8 plate8 rsw vbn vdd vss pp_cell_fall
+Xcell9 x8 x9 plate9 rsw vbp vdd vss pp_cell_rise
+Xcell10 x9 x10 plate10 rsw vbn vdd vss pp_cell_fall
+Xcell11 x10 x11 plate11 rsw vbp vdd vss pp_cell_rise
+Xcell12 x11 x12 plate12 rsw vbn vdd vss pp_cell_fall
+Xcell13 x12 x13 plate13 rsw vbp vdd vss pp_cell_rise
+Xcell14 x13 x14 plate14 rsw vbn vdd vss pp_cell_fall
+Xcell15 x14 x15 plate15 rsw vbp vdd vss pp_cell_rise
+Xcell16 x15 x16 plate16 rsw vbn vdd vss pp_cell_fall
+Xcell17 x16 x17 plate17 rsw vbp vdd vss pp_cell_rise
+Xcell18 x17 x18 plate18 rsw vbn vdd vss pp_cell_fall
+Xcell19 x18 x19 plate19 rsw vbp vdd vss pp_cell_rise
+Xcell20 x19 x20 plate20 rsw vbn vdd vss pp_cell_fall
+Xcell21 x20 x21 plate21 rsw vbp vdd vss pp_cell_rise
+Xcell22 x21 x22 plate22 rsw vbn vdd vss pp_cell_fall
+Xcell23 x22 x23 plate23 rsw vbp vdd vss pp_cell_rise
+Xcell24 x23 x24 plate24 rsw vbn vdd vss pp_cell_fall
+Xdummy x24 xdummy plate25 rsw vbp vdd vss pp_cell_rise
+
+* wire estimates at 0.15 fF/um
+* cell to cell, about 7 um
+Cw_x0 x0 vss 1f
+Cw_x1 x1 vss 1f
+Cw_x2 x2 vss 1f
+Cw_x3 x3 vss 1f
+Cw_x4 x4 vss 1f
+Cw_x5 x5 vss 1f
+Cw_x6 x6 vss 1f
+Cw_x7 x7 vss 1f
+Cw_x8 x8 vss 1f
+Cw_x9 x9 vss 1f
+Cw_x10 x10 vss 1f
+Cw_x11 x11 vss 1f
+Cw_x12 x12 vss 1f
+Cw_x13 x13 vss 1f
+Cw_x14 x14 vss 1f
+Cw_x15 x15 vss 1f
+Cw_x16 x16 vss 1f
+Cw_x17 x17 vss 1f
+Cw_x18 x18 vss 1f
+Cw_x19 x19 vss 1f
+Cw_x20 x20 vss 1f
+Cw_x21 x21 vss 1f
+Cw_x22 x22 vss 1f
+Cw_x23 x23 vss 1f
+Cw_x24 x24 vss 1f
+Cw_xdummy xdummy vss 1f
+* plate to switch, about 2 um
+Cw_plate0 plate0 vss 0.3f
+Cw_plate1 plate1 vss 0.3f
+Cw_plate2 plate2 vss 0.3f
+Cw_plate3 plate3 vss 0.3f
+Cw_plate4 plate4 vss 0.3f
+Cw_plate5 plate5 vss 0.3f
+Cw_plate6 plate6 vss 0.3f
+Cw_plate7 plate7 vss 0.3f
+Cw_plate8 plate8 vss 0.3f
+Cw_plate9 plate9 vss 0.3f
+Cw_plate10 plate10 vss 0.3f
+Cw_plate11 plate11 vss 0.3f
+Cw_plate12 plate12 vss 0.3f
+Cw_plate13 plate13 vss 0.3f
+Cw_plate14 plate14 vss 0.3f
+Cw_plate15 plate15 vss 0.3f
+Cw_plate16 plate16 vss 0.3f
+Cw_plate17 plate17 vss 0.3f
+Cw_plate18 plate18 vss 0.3f
+Cw_plate19 plate19 vss 0.3f
+Cw_plate20 plate20 vss 0.3f
+Cw_plate21 plate21 vss 0.3f
+Cw_plate22 plate22 vss 0.3f
+Cw_plate23 plate23 vss 0.3f
+Cw_plate24 plate24 vss 0.3f
+Cw_plate25 plate25 vss 0.3f
+* switch gate trunk along the line, about 150 um
 Cw_rsw rsw vss 22f
-Xc0 xin x0 tfront rsw vbn vbp vdd vss pp_cell
-Xc1 x0 x1 t0 rsw vbn vbp vdd vss pp_cell
-Xc2 x1 x2 t1 rsw vbn vbp vdd vss pp_cell
-Xc3 x2 x3 t2 rsw vbn vbp vdd vss pp_cell
-Xc4 x3 x4 t3 rsw vbn vbp vdd vss pp_cell
-Xc5 x4 x5 t4 rsw vbn vbp vdd vss pp_cell
-Xc6 x5 x6 t5 rsw vbn vbp vdd vss pp_cell
-Xc7 x6 x7 t6 rsw vbn vbp vdd vss pp_cell
-Xc8 x7 x8 t7 rsw vbn vbp vdd vss pp_cell
-Xc9 x8 x9 t8 rsw vbn vbp vdd vss pp_cell
-Xc10 x9 x10 t9 rsw vbn vbp vdd vss pp_cell
-Xc11 x10 x11 t10 rsw vbn vbp vdd vss pp_cell
-Xc12 x11 x12 t11 rsw vbn vbp vdd vss pp_cell
-Xc13 x12 x13 t12 rsw vbn vbp vdd vss pp_cell
-Xc14 x13 x14 t13 rsw vbn vbp vdd vss pp_cell
-Xc15 x14 x15 t14 rsw vbn vbp vdd vss pp_cell
-Xc16 x15 x16 t15 rsw vbn vbp vdd vss pp_cell
-Xc17 x16 x17 t16 rsw vbn vbp vdd vss pp_cell
-Xc18 x17 x18 t17 rsw vbn vbp vdd vss pp_cell
-Xc19 x18 x19 t18 rsw vbn vbp vdd vss pp_cell
-Xc20 x19 x20 t19 rsw vbn vbp vdd vss pp_cell
-Xc21 x20 x21 t20 rsw vbn vbp vdd vss pp_cell
-Xc22 x21 x22 t21 rsw vbn vbp vdd vss pp_cell
-Xc23 x22 x23 t22 rsw vbn vbp vdd vss pp_cell
-Xc24 x23 x24 t23 rsw vbn vbp vdd vss pp_cell
-Xc25 x24 x25 t24 rsw vbn vbp vdd vss pp_cell
-Cw_x0 x0 vss 1.0f
-Cw_x1 x1 vss 1.0f
-Cw_x2 x2 vss 1.0f
-Cw_x3 x3 vss 1.0f
-Cw_x4 x4 vss 1.0f
-Cw_x5 x5 vss 1.0f
-Cw_x6 x6 vss 1.0f
-Cw_x7 x7 vss 1.0f
-Cw_x8 x8 vss 1.0f
-Cw_x9 x9 vss 1.0f
-Cw_x10 x10 vss 1.0f
-Cw_x11 x11 vss 1.0f
-Cw_x12 x12 vss 1.0f
-Cw_x13 x13 vss 1.0f
-Cw_x14 x14 vss 1.0f
-Cw_x15 x15 vss 1.0f
-Cw_x16 x16 vss 1.0f
-Cw_x17 x17 vss 1.0f
-Cw_x18 x18 vss 1.0f
-Cw_x19 x19 vss 1.0f
-Cw_x20 x20 vss 1.0f
-Cw_x21 x21 vss 1.0f
-Cw_x22 x22 vss 1.0f
-Cw_x23 x23 vss 1.0f
-Cw_x24 x24 vss 1.0f
-Cw_x25 x25 vss 1.0f
-* dummy tap loads, one NAND input and its wire
-Cw_tfront tfront vss 2.5f
-Cw_t24 t24 vss 2.5f
 .ends pp_line
