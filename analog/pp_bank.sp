@@ -4,10 +4,13 @@
 * drain and gate, so vref, vpb, vbn and vbp hold on their gate capacitance. pd parks vbn
 * at vss and vbp at vdd, which turns every starver off.
 
+* Fingers stay near 4u. In the kit's model a single 40u x 2u PMOS finger carried
+* less current than a 16u one, so wide long fingers are not trusted.
+
 * Matching at typ, code 8 (sigma of the current, gm/I from the operating point):
 *   reference pair, 16u x 8u each: 3.9 mV um x sqrt(2/128 um2) = 0.49 mV, x 10.5/V = 0.51%
-*   bank diode 17.7u x 2u against 25 units of 1u x 2u: 2.2 x sqrt(1/35.4 + 1/50) = 0.48 mV,
-*   x 10.7/V = 0.52%
+*   bank diode 16.3u x 2u against 24 units of 1u x 2u: 2.2 x sqrt(1/32.6 + 1/48) = 0.50 mV,
+*   x 10.7/V = 0.53%
 *   vbn stack, 16 x 16u x 0.13u = 33 um2: 0.68 mV, x 10.5/V at the starver = 0.71%
 *   copy stack, the same area: 0.68 mV, x 13/V = 0.88%, PMOS side only
 *   vbp stack, 16 x 24u x 0.13u = 50 um2: 0.31 mV, x 8.9/V = 0.28%, PMOS side only
@@ -32,16 +35,16 @@ XMref dref vref vss vss sg13_lv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u
 XMrefn dref en vref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrefp dref enb vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* full copy into the bank diode; the bank diode sets the unit, 0.55 uA at slow_cold
+* full copy into the bank diode; the bank diode sets the unit, 0.6 uA at slow_cold
 XMcopy dcopy vref vss vss sg13_lv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XMcopysw dbank en dcopy vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbank dbank vpb vdd vdd sg13_lv_pmos w=16.9u l=2u ng=4 as=4.4785p ad=3.211p ps=27.47u pd=18.42u
+XMbank dbank vpb vdd vdd sg13_lv_pmos w=16.3u l=2u ng=4 as=4.3195p ad=3.097p ps=26.57u pd=17.82u
 XMbankn dbank en vpb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMbankp dbank enb vpb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* units of 1u x 2u: a base of 17 units, then 1, 2, 4 and 8
+* units of 1u x 2u: a base of 16 units, then 1, 2, 4 and 8
 * Small units keep vpb near 0.6 pF, so a held-bias slot settles within 32 ns.
-XMbase ubase vpb vdd vdd sg13_lv_pmos w=17u l=2u ng=4 as=4.505p ad=3.23p ps=27.62u pd=18.52u
+XMbase ubase vpb vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XMunit0 unit0 vpb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMunit1 unit1 vpb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMunit2 unit2 vpb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

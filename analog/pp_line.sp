@@ -1,7 +1,6 @@
 * pp_line: skewed current-starved delay line with range caps
 
 * Each cell is skewed for the edge its output takes at launch, never by index.
-* Single fingers stay at or below 6u: the kit's PSP card loses current on wider fingers.
 
 * Falling cell: output falls on the launch edge
 .subckt pp_cell_fall in out plate rsw vbn vdd vss
@@ -11,9 +10,9 @@ XMstarve tail vbn vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=2
 XMcore out in tail vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * weak unstarved return device, it only restores the idle level between slots
 XMweak out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* range cap, about 10 fF, sets the low range about 1.4 times slower at typ
+* range cap, about 11.5 fF, sets the low range about 1.46 times slower at typ
 * Its bottom plate sits on the switch, so the plate parasitic is shorted in the low range.
-Xrange out plate cap_cmim w=2.6u l=2.6u
+Xrange out plate cap_cmim w=2.77u l=2.77u
 * switch, a few hundred ohms against the cap
 XMrange plate rsw vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 .ends pp_cell_fall
@@ -26,7 +25,7 @@ XMcore out in tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36
 * weak unstarved return device
 XMweak out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * range cap and switch, as in the falling cell
-Xrange out plate cap_cmim w=2.6u l=2.6u
+Xrange out plate cap_cmim w=2.77u l=2.77u
 XMrange plate rsw vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 .ends pp_cell_rise
 
