@@ -43,7 +43,7 @@ XMbankn dbank en vpb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMbankp dbank enb vpb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * units of 1u x 2u: a base of 16 units, then 1, 2, 4 and 8
-* Small units keep vpb near 0.6 pF, so a held-bias slot settles within 32 ns.
+* Small units keep vpb near 0.7 pF, so a held-bias slot settles within 32 ns.
 XMbase ubase vpb vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XMunit0 unit0 vpb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMunit1 unit1 vpb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -58,8 +58,7 @@ XMunitsw2 dn selb2 unit2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 XMunitsw3 dn selb3 unit3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vbn diode, 16 falling-cell starvers in series, so its current tracks the starver's
-* over corners (1.26 times from slow_cold to fast_hot at the starver, against 2.1 for
-* a long diode)
+* over corners (1.26 times from slow_cold to fast_hot at the starver)
 XMdn0 dn vbn sn1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XMdn1 sn1 vbn sn2 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XMdn2 sn2 vbn sn3 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
