@@ -4,9 +4,6 @@
 .include analog/pp_bank.sp
 .include benches/bench_io.sp
 
-.param code=15 band=1
-.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .option method=gear reltol=1e-4
 
 * first taper stage of each tap and 2 fF of wire
@@ -23,24 +20,12 @@ Co o vss 5f
 Cw x vss 2f
 .ends tap_fall
 
-* supplies
-Vsup vsup 0 {vdd}
-Rsup vsup vdd 1
-Vbench vbench 0 {vdd}
-
 * inputs
 Vlaunch launch_in 0 pwl(0 0 0.5n 0 0.6n {vdd})
 Xblaunch xin launch_in vbench 0 sg13g2_buf_4
-Vrange range_in 0 {vdd*band}
-Xbrange range range_in vbench 0 sg13g2_buf_1
 Vclear clear 0 0
 Vbias bias_en 0 {vdd}
 Vpd pd 0 0
-Vcode0 code0 0 {vdd*bit0}
-Vcode1 code1 0 {vdd*bit1}
-Vcode2 code2 0 {vdd*bit2}
-Vcode3 code3 0 {vdd*bit3}
-Xiref iref vdd vbench 0 tb_iref
 
 * line and bank
 Xbank iref code0 code1 code2 code3 bias_en pd vbn vbp vdd 0 pp_bank
