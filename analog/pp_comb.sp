@@ -1,118 +1,112 @@
-* pp_comb: NAND edge combiner, 24 taps to a 12-cycle burst
+* pp_comb: output-node combiner, 24 window stacks, keeper and coupling capacitor
 
-* Junction areas follow the kit's single-finger rule: a = w*0.34u, p = 2*(w+0.34u).
+* pull-down window, start device next to the node
+.subckt pp_stack_n node start end foot vss
+* 16u with eight fingers, because 20u/50u stacks raised the swing at slow_cold by only
+* 1.5% (86 to 87 mV at 8.4 GHz) for 11% more driver and stack energy
+XMs node start mid vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* same as the start device, so one window's current is set by both
+XMe mid end foot vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+.ends pp_stack_n
 
-* Level-1 NAND on a tap pair
-* Its pulse starts on the NMOS stack and ends on one PMOS, so the PMOS is wide.
-.subckt pp_cnand1 y a b vdd vss
-XMpa y a vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMpb y b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* stack, 4u each, strong against the merge input and 3 fF of wire
-XMna y a mid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMnb mid b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-.ends pp_cnand1
+* pull-up window
+.subckt pp_stack_p node start end head vdd
+* 40u, about the NMOS current at 2.5 times the width
+XMs node start mid vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* same as the start device
+XMe mid end head vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+.ends pp_stack_p
 
-* Merge NAND
-* The stack is split in two halves with the inputs in opposite order, so a pulse
-* sees the same stack whichever input it arrives on.
-.subckt pp_cnand y a b vdd vss
-* pull-ups start the pulse, three times a stack half
-XMpa y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMpb y b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* split stack, 2u halves
-XMna1 y a m1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMnb1 m1 b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMnb2 y b m2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMna2 m2 a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends pp_cnand
+* stack footer and header, closed only around the launch
+.subckt pp_footer foot on vss
+* three stack widths, so a conducting stack loses little here. Twice as wide gained 2.5%.
+XMf foot on vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+.ends pp_footer
 
-* Inverter between merge levels, fan-out 2.5 into the next merge
-.subckt pp_cinv y a vdd vss
-XMp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends pp_cinv
+.subckt pp_header head onb vdd
+* three stack widths, as the footer
+XMh head onb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u
+.ends pp_header
 
-* Combiner
-* Level 1 pulses are active low, each merge NAND gives active high and its inverter
-* restores active low. Merges keep pulses 6T and 3T apart until the last two levels.
-* Wires at 0.15 fF/um: level-1 outputs run 20 um to the merge row, merge outputs 4 um
-* to their inverter, inverter outputs 8 to 12 um to the next merge.
-.subckt pp_comb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 burst vdd vss
-* level 1
-X1_0 p0 t0 t1 vdd vss pp_cnand1
-X1_1 p1 t2 t3 vdd vss pp_cnand1
-X1_2 p2 t4 t5 vdd vss pp_cnand1
-X1_3 p3 t6 t7 vdd vss pp_cnand1
-X1_4 p4 t8 t9 vdd vss pp_cnand1
-X1_5 p5 t10 t11 vdd vss pp_cnand1
-X1_6 p6 t12 t13 vdd vss pp_cnand1
-X1_7 p7 t14 t15 vdd vss pp_cnand1
-X1_8 p8 t16 t17 vdd vss pp_cnand1
-X1_9 p9 t18 t19 vdd vss pp_cnand1
-X1_10 p10 t20 t21 vdd vss pp_cnand1
-X1_11 p11 t22 t23 vdd vss pp_cnand1
-* level 2, pulses k and k+6
-X2_0 a0 p0 p6 vdd vss pp_cnand
-X2i_0 an0 a0 vdd vss pp_cinv
-X2_1 a1 p1 p7 vdd vss pp_cnand
-X2i_1 an1 a1 vdd vss pp_cinv
-X2_2 a2 p2 p8 vdd vss pp_cnand
-X2i_2 an2 a2 vdd vss pp_cinv
-X2_3 a3 p3 p9 vdd vss pp_cnand
-X2i_3 an3 a3 vdd vss pp_cinv
-X2_4 a4 p4 p10 vdd vss pp_cnand
-X2i_4 an4 a4 vdd vss pp_cinv
-X2_5 a5 p5 p11 vdd vss pp_cnand
-X2i_5 an5 a5 vdd vss pp_cinv
-* level 3, pulses 3T apart
-X3_0 b0 an0 an3 vdd vss pp_cnand
-X3i_0 bn0 b0 vdd vss pp_cinv
-X3_1 b1 an1 an4 vdd vss pp_cnand
-X3i_1 bn1 b1 vdd vss pp_cinv
-X3_2 b2 an2 an5 vdd vss pp_cnand
-X3i_2 bn2 b2 vdd vss pp_cinv
-* level 4, carrier rate; pulses 2, 5, 8 and 11 pass a NAND with one input tied high
-X4_0 c0 bn0 bn1 vdd vss pp_cnand
-Xtie high vdd vss sg13g2_tiehi
-X4_1 c1 bn2 high vdd vss pp_cnand
-X4i_0 cn0 c0 vdd vss pp_cinv
-X4i_1 cn1 c1 vdd vss pp_cinv
-* level 5, active-high burst
-X5 burst cn0 cn1 vdd vss pp_cnand
-* wires
-Cw_p0 p0 vss 3f
-Cw_p1 p1 vss 3f
-Cw_p2 p2 vss 3f
-Cw_p3 p3 vss 3f
-Cw_p4 p4 vss 3f
-Cw_p5 p5 vss 3f
-Cw_p6 p6 vss 3f
-Cw_p7 p7 vss 3f
-Cw_p8 p8 vss 3f
-Cw_p9 p9 vss 3f
-Cw_p10 p10 vss 3f
-Cw_p11 p11 vss 3f
-Cw_a0 a0 vss 0.6f
-Cw_an0 an0 vss 1.8f
-Cw_a1 a1 vss 0.6f
-Cw_an1 an1 vss 1.8f
-Cw_a2 a2 vss 0.6f
-Cw_an2 an2 vss 1.8f
-Cw_a3 a3 vss 0.6f
-Cw_an3 an3 vss 1.8f
-Cw_a4 a4 vss 0.6f
-Cw_an4 an4 vss 1.8f
-Cw_a5 a5 vss 0.6f
-Cw_an5 an5 vss 1.8f
-Cw_b0 b0 vss 0.6f
-Cw_bn0 bn0 vss 1.2f
-Cw_b1 b1 vss 0.6f
-Cw_bn1 bn1 vss 1.2f
-Cw_b2 b2 vss 0.6f
-Cw_bn2 bn2 vss 1.2f
-Cw_c0 c0 vss 0.6f
-Cw_c1 c1 vss 0.6f
-Cw_cn0 cn0 vss 1.2f
-Cw_cn1 cn1 vss 1.2f
-Cw_high high vss 0.6f
+* fire to the footer (on) and header (onb)
+.subckt pp_fire_buf fire on onb vdd vss
+* about 3 fF on fire
+XM1n fireb fire vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM1p fireb fire vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* footer gate, on within 0.2 ns
+XM2n on fireb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2p on fireb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* header gate, on within 0.2 ns
+XM3n onb on vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM3p onb on vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+.ends pp_fire_buf
+
+* mid-rail keeper, off when bias_en is low
+.subckt pp_keeper node bias_en vdd vss
+* enable inverse, minimum
+XMin bias_enb bias_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMip bias_enb bias_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* self-biased inverter, long so it is weak (2.3, 11 and 25 uA at slow_cold, typ, fast_hot)
+XMkn node node kn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMkp node node kp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* enable switches as wide as the keeper devices
+XMfn kn bias_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMhp kp bias_enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends pp_keeper
+
+* dummy gate loads for the end taps
+.subckt pp_gate_load_n g vss
+* one NMOS stack gate, so g24 sees the load of every other gate
+XMd vss g vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+.ends pp_gate_load_n
+
+.subckt pp_gate_load_p g vdd
+* one PMOS stack gate, for g0
+XMd vdd g vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+.ends pp_gate_load_p
+
+.subckt pp_comb g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 fire bias_en node ant vdd vss
+Xfire fire on onb vdd vss pp_fire_buf
+Xfoot foot on vss pp_footer
+Xhead head onb vdd pp_header
+
+* windows, even ones pull down
+Xw0 node g0 g1 foot vss pp_stack_n
+Xw1 node g1 g2 head vdd pp_stack_p
+Xw2 node g2 g3 foot vss pp_stack_n
+Xw3 node g3 g4 head vdd pp_stack_p
+Xw4 node g4 g5 foot vss pp_stack_n
+Xw5 node g5 g6 head vdd pp_stack_p
+Xw6 node g6 g7 foot vss pp_stack_n
+Xw7 node g7 g8 head vdd pp_stack_p
+Xw8 node g8 g9 foot vss pp_stack_n
+Xw9 node g9 g10 head vdd pp_stack_p
+Xw10 node g10 g11 foot vss pp_stack_n
+Xw11 node g11 g12 head vdd pp_stack_p
+Xw12 node g12 g13 foot vss pp_stack_n
+Xw13 node g13 g14 head vdd pp_stack_p
+Xw14 node g14 g15 foot vss pp_stack_n
+Xw15 node g15 g16 head vdd pp_stack_p
+Xw16 node g16 g17 foot vss pp_stack_n
+Xw17 node g17 g18 head vdd pp_stack_p
+Xw18 node g18 g19 foot vss pp_stack_n
+Xw19 node g19 g20 head vdd pp_stack_p
+Xw20 node g20 g21 foot vss pp_stack_n
+Xw21 node g21 g22 head vdd pp_stack_p
+Xw22 node g22 g23 foot vss pp_stack_n
+Xw23 node g23 g24 head vdd pp_stack_p
+
+* end taps, keeper, coupling to the antenna
+Xload0 g0 vdd pp_gate_load_p
+Xload24 g24 vss pp_gate_load_n
+Xkeep node bias_en vdd vss pp_keeper
+* 3.0 pF, top plate on the node so the bottom plate's substrate load is on ant
+Xcc node ant cap_cmim w=44.7u l=44.7u
+
+* wires, footer and header rails 130 um across the stacks
+Cw_foot foot vss 20f
+Cw_head head vss 20f
+* fire buffer to footer and header, 20 um each
+Cw_on on vss 3f
+Cw_onb onb vss 3f
 .ends pp_comb

@@ -1,62 +1,86 @@
-* pp_driver: tapered inverter driver and coupling capacitor
+* pp_driver: 25 skewed three-stage tapers from the line taps to the stack gates
 
-* Junction areas follow the kit's single-finger rule: a = w*0.34u, p = 2*(w+0.34u).
-* The combiner's pulses stay near 75 ps wide whatever the carrier, so at 5 GHz the
-* burst has about 40% duty. Odd stages are skewed to a strong NMOS and even stages
-* to a strong PMOS, so every stage widens the narrow phase back towards 50%.
+* Tap that rises on the launch edge, so its stack gate falls
+* Every stage is skewed for its forward edge. The return device of each stage sits
+* behind a header or footer that is off in pd, which cuts the idle leakage path.
+.subckt pp_taper_rise in out pd pdb vdd vss
+* first stage, its ratio trims the window balance
+* 0.77/0.53 left the top codes at fast_hot with a lump 1 dB under the carrier, 0.67/0.63
+* did the same to range 1 code 0 at slow_cold, so the trim sits between them
+XM1n a in vss vss sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
+XM1p a in h1 vdd sg13_lv_pmos w=0.58u l=0.13u ng=1 as=0.1972p ad=0.1972p ps=1.84u pd=1.84u
+* header, small since the return edge has microseconds
+XM1h h1 pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-.subckt pp_dinv1 y a vdd vss
-* first stage, small so the burst net stays light
-XMp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMn y a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-.ends pp_dinv1
+* forward edge, about fan-out 3 into the last stage
+XM2p b a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* return
+XM2n b a f2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* footer
+XM2f f2 pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-.subckt pp_dinv2 y a vdd vss
-* fan-out 1.5, PMOS-strong
-XMp y a vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XMn y a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-.ends pp_dinv2
+* forward edge, eight fingers, 20 to 80% in 29 ps at slow_cold into two stack gates
+XM3n out b vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
+* return, weak
+XM3p out b h3 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 1u rather than 0.3u recovers the stack gate within 1 ns of the header kick at fire
+XM3h h3 pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends pp_taper_rise
 
-.subckt pp_dinv3 y a vdd vss
-* fan-out 1.5, NMOS-strong
-XMp y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMn y a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-.ends pp_dinv3
+* Tap that falls on the launch edge, so its stack gate rises
+.subckt pp_taper_fall in out pd pdb vdd vss
+* forward edge, with the 0.3u return a small load on the tap
+XM1p a in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1n a in f1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* footer
+XM1f f1 pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-.subckt pp_dinv4 y a vdd vss
-* fan-out 1.5, PMOS-strong
-XMp y a vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMn y a vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-.ends pp_dinv4
+* forward edge
+XM2n b a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* return
+XM2p b a h2 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* header
+XM2h h2 pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-.subckt pp_dinv5 y a vdd vss
-* fan-out 1.5, NMOS-strong
-XMp y a vdd vdd sg13_lv_pmos w=14u l=0.13u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XMn y a vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-.ends pp_dinv5
+* forward edge, eight fingers, 20 to 80% in 31 ps at slow_cold
+XM3p out b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* return, weak
+XM3n out b f3 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* footer, 1u as in the rising kind
+XM3f f3 pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends pp_taper_fall
 
-.subckt pp_dinv6 y a vdd vss
-* final stage, well inside the 300 ohm slow_cold budget (a 3.6u NMOS stage measured 210 ohm there)
-XMp y a vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XMn y a vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-.ends pp_dinv6
-* Driver
-.subckt pp_driver burst ant vdd vss
-Xs1 d1 burst vdd vss pp_dinv1
-Xs2 d2 d1 vdd vss pp_dinv2
-Xs3 d3 d2 vdd vss pp_dinv3
-Xs4 d4 d3 vdd vss pp_dinv4
-Xs5 d5 d4 vdd vss pp_dinv5
-Xs6 drv d5 vdd vss pp_dinv6
-* coupling capacitor
-* 0.40 pF puts the high-pass corner near 1.4 GHz with the 50 ohm load in series with
-* the final stage, which keeps the step lump about 10 dB under the carrier.
-Xcc drv ant cap_cmim w=16.25u l=16.25u
-* wires, stages abut in a row; the output runs 20 um to the capacitor plate
-Cw_d1 d1 vss 0.6f
-Cw_d2 d2 vss 0.75f
-Cw_d3 d3 vss 0.9f
-Cw_d4 d4 vss 1.2f
-Cw_d5 d5 vss 1.5f
-Cw_drv drv vss 3.0f
+.subckt pp_driver x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15 x16 x17 x18 x19 x20 x21 x22 x23 x24 pd g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 vdd vss
+* pd inverse for the footers, not timed
+Xpdb pdb pd vdd vss sg13g2_inv_2
+
+* even taps fall on the launch edge, odd taps rise
+Xt0 x0 g0 pd pdb vdd vss pp_taper_fall
+Xt1 x1 g1 pd pdb vdd vss pp_taper_rise
+Xt2 x2 g2 pd pdb vdd vss pp_taper_fall
+Xt3 x3 g3 pd pdb vdd vss pp_taper_rise
+Xt4 x4 g4 pd pdb vdd vss pp_taper_fall
+Xt5 x5 g5 pd pdb vdd vss pp_taper_rise
+Xt6 x6 g6 pd pdb vdd vss pp_taper_fall
+Xt7 x7 g7 pd pdb vdd vss pp_taper_rise
+Xt8 x8 g8 pd pdb vdd vss pp_taper_fall
+Xt9 x9 g9 pd pdb vdd vss pp_taper_rise
+Xt10 x10 g10 pd pdb vdd vss pp_taper_fall
+Xt11 x11 g11 pd pdb vdd vss pp_taper_rise
+Xt12 x12 g12 pd pdb vdd vss pp_taper_fall
+Xt13 x13 g13 pd pdb vdd vss pp_taper_rise
+Xt14 x14 g14 pd pdb vdd vss pp_taper_fall
+Xt15 x15 g15 pd pdb vdd vss pp_taper_rise
+Xt16 x16 g16 pd pdb vdd vss pp_taper_fall
+Xt17 x17 g17 pd pdb vdd vss pp_taper_rise
+Xt18 x18 g18 pd pdb vdd vss pp_taper_fall
+Xt19 x19 g19 pd pdb vdd vss pp_taper_rise
+Xt20 x20 g20 pd pdb vdd vss pp_taper_fall
+Xt21 x21 g21 pd pdb vdd vss pp_taper_rise
+Xt22 x22 g22 pd pdb vdd vss pp_taper_fall
+Xt23 x23 g23 pd pdb vdd vss pp_taper_rise
+Xt24 x24 g24 pd pdb vdd vss pp_taper_fall
+
+* wires, pd inverse along the 150 um row of tapers
+Cw_pdb pdb vss 22f
 .ends pp_driver
