@@ -19,11 +19,11 @@ XM2n b a f2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd
 * footer
 XM2f f2 pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* forward edge, eight fingers, 20 to 80% in 29 ps at slow_cold into two stack gates
+* forward edge, eight fingers, 20 to 80% in 27 ps at slow_cold into two stack gates
 XM3n out b vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
-* return, weak
-XM3p out b h3 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* 1u rather than 0.3u recovers the stack gate within 1 ns of the header kick at fire
+* return, 1u rather than 3u cut the fast_hot return ghost from 10.5 to 7.7 mV
+XM3p out b h3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* header, 1u rather than 0.3u so the stack gate recovers within 1 ns of the kick at fire
 XM3h h3 pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pp_taper_rise
 
@@ -42,10 +42,10 @@ XM2p b a h2 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd
 * header
 XM2h h2 pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* forward edge, eight fingers, 20 to 80% in 31 ps at slow_cold
+* forward edge, eight fingers, 20 to 80% in 30 ps at slow_cold
 XM3p out b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-* return, weak
-XM3n out b f3 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* return, 1u as in the rising kind
+XM3n out b f3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * footer, 1u as in the rising kind
 XM3f f3 pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pp_taper_fall

@@ -14,6 +14,7 @@ import burst  # noqa: E402
 TAPS = 25
 WINDOWS = TAPS - 1
 VECTORS = 2 * TAPS + 2
+# antenna load: the bench's 50 ohm and 100 fF pad, and the 25 fF plate estimate on ant
 ANT_OHMS = 50.0
 ANT_FARADS = 125e-15
 MIN_POINTS = 16
