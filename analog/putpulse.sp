@@ -46,6 +46,9 @@ Cw_fire fire vss 7.5f
 Cw_clear clear vss 7.5f
 Cw_bias_en bias_en vss 7.5f
 
+* pd runs the 150 um of the taper row to every footer and header
+Cw_pd pd vss 22f
+
 * OOK switch to the line's front cell and to the combiner's fire buffer
 Cw_xin xin vss 1.5f
 Cw_fire_g fire_g vss 7.5f

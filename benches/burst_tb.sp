@@ -4,8 +4,9 @@
 .include benches/bench_io.sp
 
 * The range plates are cleared until tclear and the stacks connected at tfire, as in
-* a slot, but a few ns apart rather than 16, to keep each burst run short.
-.param tclear=0.5n tfire=1n tlaunch=2n tstop=8n
+* a slot, but 4 ns before the launch rather than 16, to keep each burst run short. The
+* header's kick on the stack gates at fire has settled well within those 4 ns.
+.param tclear=0.5n tfire=1n tlaunch=5n
 
 * Tight truncation error lets the step grow in idle stretches and stay fine in a burst.
 .option trtol=1

@@ -36,8 +36,8 @@ destroy all
 * the same codes with the bias on from pd release, 380 ns before the launch
 alterparam ks1=24
 alterparam ks2=1000
-alterparam ks3=1000
-alterparam ks4=1000
+alterparam ks3=1100
+alterparam ks4=1200
 alterparam code=0
 alterparam band=1
 reset

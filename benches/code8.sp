@@ -7,12 +7,12 @@ save v(ant)
 alterparam code=8
 alterparam band=0
 reset
-tran 10p 8n 1.8n 20p
+tran 10p 11n 4.8n 20p
 wrdata burst_low.txt v(ant)
 destroy all
 alterparam band=1
 reset
-tran 10p 8n 1.8n 20p
+tran 10p 11n 4.8n 20p
 wrdata burst_high.txt v(ant)
 .endc
 .end

@@ -3,7 +3,7 @@
 .include benches/top_tb.sp
 
 .control
-save v(ant)
+save v(ant) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.xline.plate1) v(xdut.xcore.xline.plate2)
 let tclk = 1/62.4e6
 
 * one-bit slot right after pd, zero-bit slot, one-bit slot on held bias
@@ -26,13 +26,34 @@ echo "zero $&zero0 $&zero1" >> slots_windows.txt
 echo "held $&held0 $&held1" >> slots_windows.txt
 echo "return_first $&return_first0 $&return_first1" >> slots_windows.txt
 echo "return_held $&return_held0 $&return_held1" >> slots_windows.txt
+
+* bias and range-plate voltages just before each launch (plate 2 of a falling cell,
+* plate 1 of a rising cell)
+let at = 19*tclk - 0.2n
+meas tran vbn find v(xdut.xcore.vbn) at=$&at
+meas tran vbp find v(xdut.xcore.vbp) at=$&at
+meas tran plate_fall find v(xdut.xcore.xline.plate2) at=$&at
+meas tran plate_rise find v(xdut.xcore.xline.plate1) at=$&at
+echo "vbn_first_v = $&vbn"
+echo "vbp_first_v = $&vbp"
+echo "plate_fall_first_v = $&plate_fall"
+echo "plate_rise_first_v = $&plate_rise"
+let at = 145*tclk - 0.2n
+meas tran vbn find v(xdut.xcore.vbn) at=$&at
+meas tran vbp find v(xdut.xcore.vbp) at=$&at
+meas tran plate_fall find v(xdut.xcore.xline.plate2) at=$&at
+meas tran plate_rise find v(xdut.xcore.xline.plate1) at=$&at
+echo "vbn_held_v = $&vbn"
+echo "vbp_held_v = $&vbp"
+echo "plate_fall_held_v = $&plate_fall"
+echo "plate_rise_held_v = $&plate_rise"
 destroy all
 
 * same code with the bias on from pd release, 380 ns before the launch
 alterparam ks1=24
 alterparam ks2=1000
-alterparam ks3=1000
-alterparam ks4=1000
+alterparam ks3=1100
+alterparam ks4=1200
 alterparam data2=1
 reset
 tran 10p 455n 0 100p
@@ -40,5 +61,14 @@ wrdata bias_on.txt v(ant)
 let on0 = 27*tclk - 8n
 let on1 = 27*tclk + 14n
 echo "bias_on $&on0 $&on1" >> slots_windows.txt
+let at = 27*tclk - 0.2n
+meas tran vbn find v(xdut.xcore.vbn) at=$&at
+meas tran vbp find v(xdut.xcore.vbp) at=$&at
+meas tran plate_fall find v(xdut.xcore.xline.plate2) at=$&at
+meas tran plate_rise find v(xdut.xcore.xline.plate1) at=$&at
+echo "vbn_bias_on_v = $&vbn"
+echo "vbp_bias_on_v = $&vbp"
+echo "plate_fall_bias_on_v = $&plate_fall"
+echo "plate_rise_bias_on_v = $&plate_rise"
 .endc
 .end

@@ -10,7 +10,7 @@ foreach r 0 1
     alterparam code=$c
     reset
     * record from just before the launch, so the fire step stays out of the spectrum
-    tran 10p 8n 1.8n 20p
+    tran 10p 11n 4.8n 20p
     wrdata burst_r{$r}_c{$c}.txt v(ant)
     destroy all
   end
