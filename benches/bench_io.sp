@@ -9,6 +9,12 @@ XMin gate gate vbench vbench sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.
 XMout iref gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends tb_iref
 
+* Power-down leaves nodes floating behind open switches (range plates, the output
+* node, footered taper nodes), and at slow_cold the operating point then went singular.
+* A 1 Tohm shunt on every node defines them. It draws about 1 pA a node, a few nA in
+* all, which the pd figure includes.
+.option rshunt=1e12
+
 * code bit k of c
 .func bit(c, k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
 
