@@ -1,20 +1,20 @@
 * pp_comb: output-node combiner, 24 window stacks, keeper and coupling capacitor
 
-* pull-down window, start device next to the node
-.subckt pp_stack_n node start end foot vss
+* pull-down window, near gate on the device next to the node
+.subckt pp_stack_n node near far foot vss
 * 16u with eight fingers, because 20u/50u stacks raised the swing at slow_cold by only
 * 1.5% (86 to 87 mV at 8.4 GHz) for 11% more driver and stack energy
-XMs node start mid vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-* same as the start device, so one window's current is set by both
-XMe mid end foot vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XMs node near mid vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* same as the node-side device, so one window's current is set by both
+XMe mid far foot vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 .ends pp_stack_n
 
 * pull-up window
-.subckt pp_stack_p node start end head vdd
+.subckt pp_stack_p node near far head vdd
 * 40u, about the NMOS current at 2.5 times the width
-XMs node start mid vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* same as the start device
-XMe mid end head vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMs node near mid vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* same as the node-side device
+XMe mid far head vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 .ends pp_stack_p
 
 * stack footer and header, closed only around the launch
@@ -71,30 +71,35 @@ Xfoot foot on vss pp_footer
 Xhead head onb vdd pp_header
 
 * windows, even ones pull down
+* A node-side device that is on while its partner is off hangs its channel on the node.
+* With every start gate next to the node that load grew by about 0.9 pF along the burst
+* at typ and the last cycles came out at half the swing of the first. So pull-ups put
+* their end gate next to the node and pull-downs their start gate, and windows 2, 10 and
+* 18 take the end gate too, which leaves the load about even from the first cycle on.
 Xw0 node g0 g1 foot vss pp_stack_n
-Xw1 node g1 g2 head vdd pp_stack_p
-Xw2 node g2 g3 foot vss pp_stack_n
-Xw3 node g3 g4 head vdd pp_stack_p
+Xw1 node g2 g1 head vdd pp_stack_p
+Xw2 node g3 g2 foot vss pp_stack_n
+Xw3 node g4 g3 head vdd pp_stack_p
 Xw4 node g4 g5 foot vss pp_stack_n
-Xw5 node g5 g6 head vdd pp_stack_p
+Xw5 node g6 g5 head vdd pp_stack_p
 Xw6 node g6 g7 foot vss pp_stack_n
-Xw7 node g7 g8 head vdd pp_stack_p
+Xw7 node g8 g7 head vdd pp_stack_p
 Xw8 node g8 g9 foot vss pp_stack_n
-Xw9 node g9 g10 head vdd pp_stack_p
-Xw10 node g10 g11 foot vss pp_stack_n
-Xw11 node g11 g12 head vdd pp_stack_p
+Xw9 node g10 g9 head vdd pp_stack_p
+Xw10 node g11 g10 foot vss pp_stack_n
+Xw11 node g12 g11 head vdd pp_stack_p
 Xw12 node g12 g13 foot vss pp_stack_n
-Xw13 node g13 g14 head vdd pp_stack_p
+Xw13 node g14 g13 head vdd pp_stack_p
 Xw14 node g14 g15 foot vss pp_stack_n
-Xw15 node g15 g16 head vdd pp_stack_p
+Xw15 node g16 g15 head vdd pp_stack_p
 Xw16 node g16 g17 foot vss pp_stack_n
-Xw17 node g17 g18 head vdd pp_stack_p
-Xw18 node g18 g19 foot vss pp_stack_n
-Xw19 node g19 g20 head vdd pp_stack_p
+Xw17 node g18 g17 head vdd pp_stack_p
+Xw18 node g19 g18 foot vss pp_stack_n
+Xw19 node g20 g19 head vdd pp_stack_p
 Xw20 node g20 g21 foot vss pp_stack_n
-Xw21 node g21 g22 head vdd pp_stack_p
+Xw21 node g22 g21 head vdd pp_stack_p
 Xw22 node g22 g23 foot vss pp_stack_n
-Xw23 node g23 g24 head vdd pp_stack_p
+Xw23 node g24 g23 head vdd pp_stack_p
 
 * end taps, keeper, coupling to the antenna
 Xload0 g0 vdd pp_gate_load_p

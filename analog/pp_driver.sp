@@ -5,10 +5,10 @@
 * behind a header or footer that is off in pd, which cuts the idle leakage path.
 .subckt pp_taper_rise in out pd pdb vdd vss
 * first stage, its ratio trims the window balance
-* 0.77/0.53 left the top codes at fast_hot with a lump 1 dB under the carrier, 0.67/0.63
-* did the same to range 1 code 0 at slow_cold, so the trim sits between them
-XM1n a in vss vss sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
-XM1p a in h1 vdd sg13_lv_pmos w=0.58u l=0.13u ng=1 as=0.1972p ad=0.1972p ps=1.84u pd=1.84u
+* One trim for both ranges and all corners. 1.35/0.18 centres the node walk between the
+* ranges at typ (range 0 about -80 mV, range 1 +15 to +50 mV), see also the falling kind.
+XM1n a in vss vss sg13_lv_nmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
+XM1p a in h1 vdd sg13_lv_pmos w=0.18u l=0.13u ng=1 as=0.0612p ad=0.0612p ps=1.04u pd=1.04u
 * header, small since the return edge has microseconds
 XM1h h1 pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -29,9 +29,12 @@ XM3h h3 pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 
 * Tap that falls on the launch edge, so its stack gate rises
 .subckt pp_taper_fall in out pd pdb vdd vss
-* forward edge, with the 0.3u return a small load on the tap
-XM1p a in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM1n a in f1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* forward edge. In the high range the range plates slow the tail of every falling tap,
+* and a wide first stage leans on that tail less: 2u rather than 1.15u cut the gap between
+* the ranges' window balance from 17 to 13 ps at typ, for about 4% of fc.
+XM1p a in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* minimum return, so the stage switches high on the tap's first fall
+XM1n a in f1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * footer
 XM1f f1 pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
