@@ -71,11 +71,11 @@ Xfoot foot on vss pp_footer
 Xhead head onb vdd pp_header
 
 * windows, even ones pull down
-* A node-side device that is on while its partner is off hangs its channel on the node.
-* With every start gate next to the node that load grew by about 0.9 pF along the burst
-* at typ and the last cycles came out at half the swing of the first. So pull-ups put
-* their end gate next to the node and pull-downs their start gate, and windows 2, 10 and
-* 18 take the end gate too, which leaves the load about even from the first cycle on.
+* A node-side device left on while its partner is off loads the node, and with every
+* start gate there the load grew by about 0.9 pF over the burst and halved the swing at
+* typ. Pull-ups and windows 2, 10 and 18 therefore take the end gate, which keeps the
+* load about even. Those stacks dump their middle node onto the floating node on the
+* return edge, which raised return_vpp_mv at typ from 4.5 to 14.3 mV.
 Xw0 node g0 g1 foot vss pp_stack_n
 Xw1 node g2 g1 head vdd pp_stack_p
 Xw2 node g3 g2 foot vss pp_stack_n

@@ -5,8 +5,8 @@
 * behind a header or footer that is off in pd, which cuts the idle leakage path.
 .subckt pp_taper_rise in out pd pdb vdd vss
 * first stage, its ratio trims the window balance
-* One trim for both ranges and all corners. 1.35/0.18 centres the node walk between the
-* ranges at typ (range 0 about -80 mV, range 1 +15 to +50 mV), see also the falling kind.
+* One trim for both ranges and all corners. 1.35/0.18 splits the node walk between the
+* ranges at typ, -52 to -60 mV in range 0 and +34 to +82 mV in range 1.
 XM1n a in vss vss sg13_lv_nmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 XM1p a in h1 vdd sg13_lv_pmos w=0.18u l=0.13u ng=1 as=0.0612p ad=0.0612p ps=1.04u pd=1.04u
 * header, small since the return edge has microseconds
