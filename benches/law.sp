@@ -8,14 +8,14 @@
 
 * first taper stage of each tap and 2 fF of wire
 .subckt tap_rise x vdd vss
-XMn o x vss vss sg13_lv_nmos w=0.77u l=0.13u ng=1 as=0.2618p ad=0.2618p ps=2.22u pd=2.22u
-XMp o x vdd vdd sg13_lv_pmos w=0.53u l=0.13u ng=1 as=0.1802p ad=0.1802p ps=1.74u pd=1.74u
+XMn o x vss vss sg13_lv_nmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
+XMp o x vdd vdd sg13_lv_pmos w=0.18u l=0.13u ng=1 as=0.0612p ad=0.0612p ps=1.04u pd=1.04u
 Co o vss 5f
 Cw x vss 2f
 .ends tap_rise
 .subckt tap_fall x vdd vss
-XMn o x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMp o x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn o x vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMp o x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Co o vss 5f
 Cw x vss 2f
 .ends tap_fall
