@@ -15,10 +15,6 @@ XMout iref gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u p
 * all, which the pd figure includes.
 .option rshunt=1e12
 
-* With the tapers' first stages of 1.35u and 2u the operating point at slow_cold, range 1
-* code 15, went singular at the default tolerance, and reltol = 1e-4 finds it.
-.option reltol=1e-4
-
 * code bit k of c
 .func bit(c, k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
 

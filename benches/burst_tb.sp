@@ -25,5 +25,20 @@ Xbbias bias_en bias_in vbench 0 sg13g2_buf_1
 Xbdata data data_in vbench 0 sg13g2_buf_1
 Xbpd pd pd_in vbench 0 sg13g2_buf_1
 
+* With the tapers' first stages of 1.35u and 2u the operating point of some codes and
+* mismatch samples went singular (timestep too small at the first point). The idle
+* levels of the taps and stack gates and reltol = 1e-4 together find it.
+.option reltol=1e-4
+.nodeset v(xdut.x0)={vdd} v(xdut.g0)=0 v(xdut.x1)=0 v(xdut.g1)={vdd} v(xdut.x2)={vdd}
++ v(xdut.g2)=0 v(xdut.x3)=0 v(xdut.g3)={vdd} v(xdut.x4)={vdd} v(xdut.g4)=0 v(xdut.x5)=0
++ v(xdut.g5)={vdd} v(xdut.x6)={vdd} v(xdut.g6)=0 v(xdut.x7)=0 v(xdut.g7)={vdd}
++ v(xdut.x8)={vdd} v(xdut.g8)=0 v(xdut.x9)=0 v(xdut.g9)={vdd} v(xdut.x10)={vdd}
++ v(xdut.g10)=0 v(xdut.x11)=0 v(xdut.g11)={vdd} v(xdut.x12)={vdd} v(xdut.g12)=0
++ v(xdut.x13)=0 v(xdut.g13)={vdd} v(xdut.x14)={vdd} v(xdut.g14)=0 v(xdut.x15)=0
++ v(xdut.g15)={vdd} v(xdut.x16)={vdd} v(xdut.g16)=0 v(xdut.x17)=0 v(xdut.g17)={vdd}
++ v(xdut.x18)={vdd} v(xdut.g18)=0 v(xdut.x19)=0 v(xdut.g19)={vdd} v(xdut.x20)={vdd}
++ v(xdut.g20)=0 v(xdut.x21)=0 v(xdut.g21)={vdd} v(xdut.x22)={vdd} v(xdut.g22)=0
++ v(xdut.x23)=0 v(xdut.g23)={vdd} v(xdut.x24)={vdd} v(xdut.g24)=0
+
 * device under test
 Xdut launch fire clear bias_en data code0 code1 code2 code3 range pd iref ant vdd vdd vdd vdd vdd 0 pp_core

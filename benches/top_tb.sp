@@ -32,6 +32,16 @@ Vline vdd vdd_line 0
 Vdrv vdd vdd_drv 0
 Vcomb vdd vdd_comb 0
 
+* Idle levels of the taps, held by the cells' weak devices also in pd. The tapers'
+* inner nodes float in pd, so they get no hint.
+.nodeset v(xdut.xcore.x0)={vdd} v(xdut.xcore.x1)=0 v(xdut.xcore.x2)={vdd}
++ v(xdut.xcore.x3)=0 v(xdut.xcore.x4)={vdd} v(xdut.xcore.x5)=0 v(xdut.xcore.x6)={vdd}
++ v(xdut.xcore.x7)=0 v(xdut.xcore.x8)={vdd} v(xdut.xcore.x9)=0 v(xdut.xcore.x10)={vdd}
++ v(xdut.xcore.x11)=0 v(xdut.xcore.x12)={vdd} v(xdut.xcore.x13)=0 v(xdut.xcore.x14)={vdd}
++ v(xdut.xcore.x15)=0 v(xdut.xcore.x16)={vdd} v(xdut.xcore.x17)=0 v(xdut.xcore.x18)={vdd}
++ v(xdut.xcore.x19)=0 v(xdut.xcore.x20)={vdd} v(xdut.xcore.x21)=0 v(xdut.xcore.x22)={vdd}
++ v(xdut.xcore.x23)=0 v(xdut.xcore.x24)={vdd}
+
 * device under test
 Xdut clk strobe data code0 code1 code2 code3 range pd iref ant
 + vdd_seq vdd_ook vdd_bank vdd_line vdd_drv vdd_comb 0 pp_top
