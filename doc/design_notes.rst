@@ -7,7 +7,388 @@ schematic run (ngspice, kit models, with junction areas and wire estimates) unle
 it says otherwise. The bench named with a figure is a deck under ``benches/``, run
 by ``signoff sim signoff/putpulse.toml BENCH --corner CORNER``.
 
-@@NEW@@
+The carrier at the output node
+------------------------------
+
+The first cut formed the carrier in logic and lost every pulse under about 80 ps
+(see the first cut's notes below). The design now forms the carrier only at the output
+node. Every tap of the skewed line drives one three-stage taper, each taper opens one
+window stack and closes its neighbour, and 24 two-transistor stacks pull the node down
+and up in turn. The sections below keep the runs that each block's sizes rest on, in
+the order the blocks were built.
+
+First run of the new line, top code at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of the new line was its top code (range 1, code 15) at slow_cold, line
+and bank with the taper first stages and 2 fF of wire on every tap (``law`` bench).
+The mean cell delay was 61.27 ps (rising cells 65.54 ps, falling cells 57.00 ps), so
+fc = 8.16 GHz against the 8.1 GHz that the top of the band needs. With vbn at vdd and
+vbp at vss (full starver drive) the same line gives t0 = 36.1 ps at slow_cold, under
+the 45 ps that the band plan allows (scratch deck, not committed).
+
+Each cell is skewed by the edge its own output takes at launch: x0 and every even tap
+fall, so they have a 4u NMOS core on a 16u NMOS starver and a weak unstarved 1u PMOS,
+and every odd tap rises on a 6u PMOS core and 24u starver with a weak 0.5u NMOS.
+
+Mirror chain and its drift over corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vbn diode is a series stack of 16 falling-cell starvers (16u x 0.13u each), a
+second such stack copies its current into the vbp diode, a stack of 16 rising-cell
+starvers. The ``mirror`` bench is a DC run of the whole chain from the bench reference
+to one starver of each kind.
+
+=====================  =========  =========  =========
+starver current ratio  code 0     code 8     code 15
+slow_cold to fast_hot
+=====================  =========  =========  =========
+NMOS starver           1.276      1.262      1.256
+PMOS starver           1.141      1.151      1.160
+=====================  =========  =========  =========
+
+Both hold within the 1.3 times that the band plan needs. The diode current itself
+moves 1.136 times. The iref pin takes 9.83 uA at slow_cold and 10.07 uA at fast_hot
+from the bench reference (``mirror``), so most of that drift is the bank's own copy,
+from the iref copy into the PMOS bank diode to the units.
+
+Failures met on the way:
+
+* The first bank had 40u and 80u single-finger PMOS devices at L = 2u, which in the
+  kit's model carried no more current than a 4u finger, so code 0 gave 4.5 uA instead
+  of about 20 uA. Every bank device now has fingers near 4u.
+* With an 8u x 4u reference and copy the diode current drifted 1.21 times. A 16u x 8u
+  pair brought it to 1.136. A 16u x 16u pair reached 1.09, but its vref settled too
+  slowly, so the held-bias launch came out 1.2% slow. A 4u iref switch reached 1.12,
+  but its charge injection made the held-bias launch 1.1% fast. Both were dropped.
+* Bank units and diode at L = 4u instead of 2u moved the diode drift only from 1.136
+  to 1.124 (``mirror``, three corners), so the drift is not the units' drain voltage.
+  The change was not kept, because it doubles the vpb capacitance that a held-bias
+  slot must recover.
+
+Fitted law and the band plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``law`` bench runs the line and bank with the bias on at codes 0, 3, 8, 12 and 15 of
+both ranges and prints the rising and falling cell delays and the vbn diode current.
+``tools/band_plan.py`` fits d = t0 + k/I to the high range at each corner, and its
+first-order model (d = r (t0 + k/I), I = (B + n) u, fc = 1/(2 d), u set by the top code
+at slow_cold) gives the worst gap between 6.5 and 8.0 GHz over the three corners.
+
+==========  =======  ===========  ================================  ===========
+corner      t0 (ps)  k (ps uA)    diode current against slow_cold   r (low/high)
+==========  =======  ===========  ================================  ===========
+slow_cold   33.78    510.5        1.000                             1.494
+typ         25.00    423.0        1.081                             1.457
+fast_hot    19.40    359.8        1.137                             1.417
+==========  =======  ===========  ================================  ===========
+
+The fit lies within 0.5% of every measured delay. The range cap (a 2.77 um cap_cmim
+square, about 11.5 fF) and the base of B = 16 units of 0.596 uA (at slow_cold) were
+chosen there. After the tapers' first stages were retrimmed (see below), the ``law``
+bench was run again with the new first stages as tap loads, and ``tools/band_plan.py``
+refitted it.
+
+==========  =======  ===========  ================================  ===========
+corner      t0 (ps)  k (ps uA)    diode current against slow_cold   r (low/high)
+==========  =======  ===========  ================================  ===========
+slow_cold   35.00    533.9        1.000                             1.479
+typ         25.84    444.5        1.081                             1.441
+fast_hot    19.89    383.4        1.137                             1.401
+==========  =======  ===========  ================================  ===========
+
+The heavier taps slowed the line by about 4%, and the top code at slow_cold fell from
+8.16 to 7.84 GHz (``law``), under the 8.1 GHz that the band edge asked for. The band is
+still covered there, because 7.84 to 8.0 GHz is inside the gap allowed.
+
+=====================================================  ==  =========  ===============
+model or run                                           B   r          worst gap (MHz)
+=====================================================  ==  =========  ===============
+model, best over B and r, first law                    16  1.42       257
+model at the chosen B and r, first law                 16  1.46       287
+real line (``law``, per range fit filled in to 16      16  measured   287 (179, 287,
+codes), first law                                                     275 at slow_cold,
+                                                                      typ, fast_hot)
+model, best over B and r, refitted law                 16  1.41       256
+model at the chosen B and r, refitted law              16  1.46       282
+=====================================================  ==  =========  ===============
+
+The acceptance of 250 MHz is not met. The model and the real line agree, so the gap
+comes from the law itself, not from the choice of B and r. With no drift of the
+diode current the same law gives 232 MHz (B = 20, r = 1.38), and with t0 10% lower at
+every corner 243 MHz (B = 18, r = 1.42). The fixes are therefore a bank copy that
+holds its ratio over corners, or stronger cells at more line and bias energy.
+
+Mismatch
+~~~~~~~~
+
+``pp_bank.sp`` carries the Pelgrom arithmetic beside the sizes. The reference pair,
+the bank diode against its units and the vbn stack are common to every cell, and
+their 1.0% of current moves fc by about 0.55%. The copy and vbp stacks move only the
+rising half-period, and each cell's own starver averages over 24 cells. In all this
+gives about 0.7% of fc at code 8. A 30-sample mismatch run of the ``law`` bench at typ
+gave a sigma of 0.85% (range 1) and 0.89% (range 0) at code 8, against the 2.5% target.
+
+Held bias: why the first cut's line ran fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut's one-bit slot on held bias ran its line about 4% fast. Copies of its
+slots bench that print the range-plate, vbn, vbp and vpb voltages 0.2 ns before each
+launch (typ, range 1, code 8, the first cut's schematics) found the cause in the range
+plates of the cells whose output falls on the launch edge. Before the first burst such
+a plate sits at 0 V. The falling output drives it to -0.54 V, the switch's drain
+junction clamps it, and the return edge then lifts it to +0.73 V, where it stays
+behind the open switch (12 mV lost in 2 us at typ). At the held launch the plate only
+swings down to -0.22 V, the junction hardly conducts, and the cell sees less load.
+
+===================================  ===========  ==========  =============
+at launch, typ                       first slot   held slot   bias-on burst
+===================================  ===========  ==========  =============
+plates of falling cells (V)          -0.0003      +0.7208     -0.0003
+plates of rising cells (V)           0.0000       -0.0001     0.0000
+vbn (V)                              0.69678      0.69688     0.69678
+vbp (V)                              0.55897      0.55785     0.55897
+line, x0 to x25 (ps)                 2329.1       2239.0      2329.3
+same, plates cleared before launch   2350.6       2339.0      2350.6
+===================================  ===========  ==========  =============
+
+Closing the range switches for one clock cycle before each launch took the held-bias
+error from -3.9% to -0.5% (and from -2.7% to -0.4% at slow_cold). The sequencer's
+clear output now does exactly that from c0 to c1, and every launch starts with the
+plates at the same voltage. The slots bench prints vbn, vbp and one plate of each cell
+kind at each launch.
+
+On the new line and bank, a scratch slot deck at typ (range 1, code 8) gave vbn
+0.5829 V and 0.5835 V, vbp 0.5919 V and 0.5908 V, and every plate at -51.6 mV within
+0.1 mV, at a bias-on and a held-bias launch. The plates sit below vss because the
+switches inject charge when clear falls, the same in every slot. The held-bias burst
+was 0.43%, 0.41% and 0.40% fast at codes 8, 15 and 0 (range 1), from the held bias
+nodes' droop. The first cut's bank needed 1u x 2u units for this: with 2u x 4u units
+vpb (about 3 pF) had not recovered its 50 mV kick from bias_en's fall 32 ns after c0,
+and the held-bias launch came out 1.4% slow.
+
+Sequencer
+~~~~~~~~~
+
+The sequencer is a three-bit Johnson counter behind the clock gate (14 kit cells after
+synthesis), so every output is one gate of two neighbouring counter bits and one bit
+changes each step. A scratch transistor bench of the synthesised netlist, with clk,
+strobe and pd through sg13g2_buf_1 and strobe launched on the clk edge, gave the
+output edges below, in ps after the rising edge of the clk source. At every corner
+each output made exactly its table edges over three slots and nothing else, and a
+strobe 8 ns after the clk edge at slow_cold gave the same edges within 3 ps.
+
+===========================  =====  =========  ========
+edge                         typ    slow_cold  fast_hot
+===========================  =====  =========  ========
+gated clk                    250    345        193
+bias_en rise at c0           608    898        458
+clear rise at c0, fall at c1 650,   975,       478,
+                             539    789        407
+fire rise at c1              582    858        436
+launch rise at c2            579    851        433
+bias_en and fire fall at c3  614,   884,       466,
+                             576    829        431
+launch fall at c4            567    813        425
+===========================  =====  =========  ========
+
+The sequencer took 2.02 pJ a slot at typ in that bench, and it leaks 86 nA in pd at
+fast_hot (``pd``, fast_hot), the largest single share after the line and tapers.
+
+OOK switch
+~~~~~~~~~~
+
+launch passes a 1u/2u transmission gate and two inverters to xin, which rises in
+73 ps (10 to 90%) into the front cell at typ. fire passes a smaller gate straight to
+the combiner's fire buffer, since its edges have nanoseconds to spare. A first
+version with a buffered fire and a 0.6u data inverter leaked 9.0 nA at fast_hot, and
+the present one 6.2 nA (scratch bench), most of it the 2u xin pull-up.
+
+Tapers and combiner
+~~~~~~~~~~~~~~~~~~~
+
+The tapers, stacks, footer, header and keeper began from the plan's trial sizes and
+were measured with a provisional line of the trial cells and the first cut's bank
+(``blocks`` bench and scratch decks).
+
+* Stacks of 20u/50u instead of 16u/40u raised the swing at slow_cold near 8.4 GHz by
+  only 1.5% (86 to 87 mV) for 11% more driver and stack energy. A footer and header
+  of twice the width gained 2.5%, last taper stages 1.5 times wider 4.5%. Together
+  the wider stacks and last stages reached 96 mV, but at 10.6 pJ a burst at typ
+  against the 8.6 pJ of the ledger, so none of them was kept.
+* The return devices of the last taper stages are 1u. At 3u the return edge put
+  10.5 mV on ant at fast_hot, at 1u 7.7 mV, and at 0.5u 5.8 mV, but then the stack
+  gates had not recovered from the header's kick at fire within the 1 ns that the
+  burst testbench then allowed, so the testbench now waits 4 ns.
+* Their footers and headers are 1u rather than 0.3u, because at 0.3u the header
+  closing at fire kicked every rising taper's output up by 0.26 V at slow_cold.
+* In pd every taper stage floats to its launched state behind its footer or header,
+  and the driver first drew 197 nA at fast_hot. Footers and headers of 0.3u (1u in
+  the last stage) brought it to 165 nA, most of the rest being gate leakage of the
+  wide output devices, which are on in that state.
+* The first-stage trim of the rising taper was run at 0.77/0.53 (lump 1 dB under the
+  carrier at the top codes at fast_hot), 0.67/0.63 (lump 1.1 dB over it at range 1
+  code 0 at slow_cold) and 0.72/0.58, which was kept as the middle.
+* The keeper, 1u/2u at L = 0.5u, draws 2.3, 11.5 and 24.8 uA at slow_cold, typ and
+  fast_hot, centres the node at 0.48 to 0.57 V, and brings it back within 1 mV in the
+  32 ns from c0 to the launch after a 950 ns idle (the node drifts 0.4 to 11.6 mV in
+  idle). From vdd after pd it is within 0.4 mV after 200 ns.
+* The node capacitance is 352 fF at typ (``blocks``), the 20 fF trunk included.
+
+Envelope and window balance on the integrated core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first integrated sweep at typ (line and bank, tapers and combiner together) had two
+faults. In the low range the envelope decayed along the burst (half-swings at ant from
+235 mV in the first cycle to 106 mV in the last at range 0 code 8), and most codes
+counted 11 cycles. In the high range the node walked up by 120 to 260 mV during the
+burst, so the bin below 2 GHz stood 0.7 to 3.7 dB over the carrier and fc read
+0.13 GHz at every code. The slots bench then read fc as the lump in all three bursts,
+so its settle error of 0% measured nothing (fc on the carrier: 9.544 GHz first,
+9.602 GHz held).
+
+The decay came from the node's load, not from the supplies, bias or rails. A probed
+copy of the burst testbench (typ, range 0 code 8) showed vdd drooping 4 mV, the
+footer rising 40 mV, the header dipping 50 mV and vbn and vbp moving 5 mV. Every stack
+had its start device next to the node, and once its window has passed that device
+stays on, held hard by its fired taper, with its far partner off. Each hangs its
+channel and middle node on the node, and by the last cycle all 24 add about 0.9 pF to
+the 352 fF at launch. Which gate sits next to the node is a wiring choice, so the stack
+cells have near and far gates and the level chooses per window.
+
+============================================  ==============================  =========
+wiring (typ, range 0 code 8, probed burst)    ant half-swing, first to last   lump (dB)
+============================================  ==============================  =========
+start gate next to the node everywhere        235 to 106 mV                   -11.0
+end gate next to the node everywhere          135 to 173 mV                   -19.8
+pull-downs start gate, pull-ups end gate      167 to 122 mV                   -12.0
+the same, windows 2, 10 and 18 end gate       159 to 134 mV, 8% ripple        -13.6
+============================================  ==============================  =========
+
+The last arrangement is kept. The window balance is set mostly by the tapers, whose
+delays (120 to 215 ps) follow the tap's slew. In the high range the falling taps have a
+slow tail, so the falling taper runs 13 to 18 ps later there than in the low range. We
+read this as the range plates being pushed below vss, where the open switch clamps
+them, from the taper delays and tap slews. The plates were not probed during a burst. One trim
+moves both ranges alike, so that gap is the limit. The first stages are now 1.35u/0.18u
+(rising kind, NMOS/PMOS) and 2u/0.15u (falling kind, PMOS/NMOS). The 2u stage narrowed
+the gap from 17 to 13 ps but loads the falling taps, so fc fell 3 to 4% (top code at
+slow_cold 8.23 to 7.92 GHz, under the 8.1 GHz that the band edge asked for, though the
+band is still covered).
+
+The new wiring costs the return edge. On the return an end-gate device next to the
+node turns on last, after its far device has cut its middle node from the open footer
+or header, and that node's charge is dumped on the floating node, one stack a cell
+delay. return_vpp_mv at typ went from 4.5 to 14.3 mV (slots). A 1u/2u gate that ties
+the footer and header rails while fire is low brought it to 10.0 mV in a scratch copy,
+but raised the pd current of driver and combiner from 250 to 276 nA, and it was not
+kept. The return edge stands open against its 5 mV design target.
+
+The same wiring holds the swing near the late level of the old burst, so the swing at
+slow_cold near 8 GHz fell from 83 mV (the median of a burst that decayed from 117 to
+56 mV) to about 70 mV. The remaining cause of the range gap is the clamp of the falling
+taps' plates. A plate that cannot go below vss in the high range (a PMOS switch to vdd
+on the falling cells, say) should remove it. A law run of the line with an 8u rising
+core and a 17-unit copy stack, tried against the same imbalance, moved the top code at
+typ from 10.89 to 10.27 GHz and was not kept.
+
+Code and range change without pd
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``change`` bench (``make change``) sends four one-bit slots from pd, changing the code
+or range before each strobe with no pd pulse, then three bursts of the same settings
+with the bias on for 380 ns before the launch. Each burst in a slot is compared with the
+bias-on burst of its own code and range (typ, schematic).
+
+=================================  ==========  =============  ======  =========
+slot                               fc (GHz)    bias-on (GHz)  error   cycles
+=================================  ==========  =============  ======  =========
+range 1 code 15, first after pd    @@C1@@
+range 1 code 0, after code 15      @@C2@@
+range 1 code 15, after code 0      @@C3@@
+range 0 code 15, after range 1     @@C4@@
+=================================  ==========  =============  ======  =========
+
+Every change lands within 1% of the bias-on burst in the next slot, so no pd pulse is
+needed. The largest error follows the step up in current (code 0 to 15), where the
+starver gates must recharge within the 32 ns from c0 to the launch.
+
+Energy of a slot
+~~~~~~~~~~~~~~~~
+
+The ``power`` bench (typ, range 1 code 15, a one in every slot) integrates each block's
+supply pin over the second slot, from strobe to strobe.
+
+=====================================  ==========
+share                                  pJ
+=====================================  ==========
+sequencer, clock gate and counter      2.01
+OOK switch                             0.03
+bank (reference, units, diodes)        3.11
+iref pin                               0.60
+line                                   1.22
+tapers                                 5.68
+stacks, footer, header, keeper         3.06
+slot, 15.71 uW at 1 MHz                15.71
+=====================================  ==========
+
+The tapers cost most, and line, tapers and stacks together (about 9.3 pJ without the
+keeper's 0.6 pJ and the slot's leakage) are over the 8.6 pJ that the ledger gave them.
+The slot still fits the 20 pJ limit with about 4 pJ in hand, which the reference and
+bias branches (3.7 pJ against 3.5 pJ) and the sequencer (2.0 pJ against 2.6 pJ) leave.
+
+Power-down current
+~~~~~~~~~~~~~~~~~~
+
+The ``pd`` bench (fast_hot, pd high, clock stopped, 2 us) takes each block's supply
+pin over the last 100 ns.
+
+=====================================  ==========
+share                                  nA
+=====================================  ==========
+sequencer                              85.6
+OOK switch                             5.7
+bank                                   10.0
+iref pin                               1.0
+line                                   144.3
+tapers                                 179.5
+stacks, footer, header, keeper         70.5
+total                                  497.0
+=====================================  ==========
+
+The starvers are off in pd (vbn at vss, vbp at vdd), and the weak unstarved devices keep
+every tap at its idle level. With the starvers on the line alone drew 0.274 uA instead
+of 0.145 uA (scratch deck). The tapers' share is mostly gate leakage of their wide
+output devices, which sit on in the launched state that pd leaves them in.
+
+Swing at slow_cold
+~~~~~~~~~~~~~~~~~~
+
+The swing row is held at slow_cold, where the codes centred in band are range 1 codes
+6 to 15 (6.65 to 7.92 GHz), and their swing runs from 85.1 mV down to
+70.4 mV at the highest, range 1 code 15 (``sweep``, slow_cold, schematic), against the
+100 mV of the row. Before the stacks were rewired the highest in-band code, range 1
+code 13 at 7.97 GHz, gave 83.1 mV, as the median of a decaying burst. At slow_cold the
+window current is limited by the stack gate edges (27 to 31 ps, ``blocks``) against
+windows of 55 to 130 ps, and by the node capacitance. Wider stacks and last taper
+stages reached 96 mV in the first cut of the combiner, at 10.6 pJ a burst against the
+8.6 pJ of the ledger. The row stands in ``signoff/pending`` with this figure.
+
+Operating point of the testbenches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slots bench starts in pd, where the range plates, the output node and the footered
+taper nodes float, and at slow_cold its operating point went singular ("timestep too
+small" at the first point). A 1 Tohm shunt on every node (``.option rshunt``) gives them
+a defined level for about 1 pA a node. With the tapers' present first stages the
+burst testbench's operating point at slow_cold, range 1 code 15, still went singular at
+the default tolerance, and reltol = 1e-4 finds it. Both options sit in
+``benches/bench_io.sp``, which every bench of the whole circuit includes.
+
+Bench run times
+~~~~~~~~~~~~~~~
+
+@@TIMES@@
 
 First cut: the NAND combiner
 ----------------------------
