@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq test blocks sim change signoff ci clean
+.PHONY: all build seq test blocks sim change plots signoff ci clean
 
 all: build
 
@@ -32,6 +32,14 @@ sim: build
 # code and range changed between slots with no pd pulse, at one corner
 change: build
 	signoff sim $(CONFIG) change --corner $(CORNER)
+
+# doc plots from the last signoff run's slots (typ) and sweep (three corners)
+RUN = build/signoff/putpulse/spec
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plots.py slots $(RUN)/slots/typ -o doc/slots_typ.png --title "slots bench, typ, schematic"
+	$(PYTHON) tools/plots.py tuning typ=$(RUN)/sweep/typ slow_cold=$(RUN)/sweep/slow_cold \
+		fast_hot=$(RUN)/sweep/fast_hot -o doc/tuning.png --title "sweep bench, schematic"
 
 signoff: build
 	signoff run $(CONFIG)

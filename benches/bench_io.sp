@@ -15,6 +15,13 @@ XMout iref gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u p
 * all, which the pd figure includes.
 .option rshunt=1e12
 
+* With the tapers' present first stages, ngspice's own search for the operating point
+* failed at some codes and mismatch samples (timestep too small at the first point), and
+* which ones changed with the tolerance and the node hints. Every deck therefore sets
+* 'optran 1 1 1 1n 1u 0' in its control section: where Newton, gmin and source stepping
+* fail, a 1 us transient in 1 ns steps finds the point. In the two failing cases compared
+* it gave the node levels of a converged run within 0.1 mV.
+
 * code bit k of c
 .func bit(c, k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
 

@@ -25,10 +25,7 @@ Xbbias bias_en bias_in vbench 0 sg13g2_buf_1
 Xbdata data data_in vbench 0 sg13g2_buf_1
 Xbpd pd pd_in vbench 0 sg13g2_buf_1
 
-* With the tapers' first stages of 1.35u and 2u the operating point of some codes and
-* mismatch samples went singular (timestep too small at the first point). The idle
-* levels of the taps and stack gates and reltol = 1e-4 together find it.
-.option reltol=1e-4
+* Idle levels of the taps and stack gates, a hint for the operating point
 .nodeset v(xdut.x0)={vdd} v(xdut.g0)=0 v(xdut.x1)=0 v(xdut.g1)={vdd} v(xdut.x2)={vdd}
 + v(xdut.g2)=0 v(xdut.x3)=0 v(xdut.g3)={vdd} v(xdut.x4)={vdd} v(xdut.g4)=0 v(xdut.x5)=0
 + v(xdut.g5)={vdd} v(xdut.x6)={vdd} v(xdut.g6)=0 v(xdut.x7)=0 v(xdut.g7)={vdd}

@@ -3,6 +3,7 @@
 .include benches/top_tb.sp
 
 .control
+optran 1 1 1 1n 1u 0
 save v(ant)
 let tclk = 1/62.4e6
 let on0 = 27*tclk - 8n

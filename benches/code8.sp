@@ -3,6 +3,7 @@
 .include benches/burst_tb.sp
 
 .control
+optran 1 1 1 1n 1u 0
 save v(ant)
 alterparam code=8
 alterparam band=0

@@ -57,6 +57,7 @@ Xload23 x23 vdd 0 tap_rise
 Xload24 x24 vdd 0 tap_fall
 
 .control
+optran 1 1 1 1n 1u 0
 set num_threads=1
 foreach r 1 0
   foreach c 0 3 8 12 15

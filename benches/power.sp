@@ -3,6 +3,7 @@
 .include benches/top_tb.sp
 
 .control
+optran 1 1 1 1n 1u 0
 save i(vsup) i(viref) v(vsup) i(vseq) i(vook) i(vbank) i(vline) i(vdrv) i(vcomb)
 alterparam code=15
 alterparam band=1

@@ -3,6 +3,7 @@
 .include benches/top_tb.sp
 
 .control
+optran 1 1 1 1n 1u 0
 save v(ant) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.xline.plate1) v(xdut.xcore.xline.plate2)
 let tclk = 1/62.4e6
 

@@ -3,6 +3,7 @@
 .include benches/burst_tb.sp
 
 .control
+optran 1 1 1 1n 1u 0
 save v(ant)
 foreach r 0 1
   foreach c 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15

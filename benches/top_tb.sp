@@ -32,8 +32,8 @@ Vline vdd vdd_line 0
 Vdrv vdd vdd_drv 0
 Vcomb vdd vdd_comb 0
 
-* Idle levels of the taps, held by the cells' weak devices also in pd. The tapers'
-* inner nodes float in pd, so they get no hint.
+* Idle levels of the taps, a hint for the operating point. The cells' weak devices
+* hold them also in pd, while the tapers' inner nodes float, so those get no hint.
 .nodeset v(xdut.xcore.x0)={vdd} v(xdut.xcore.x1)=0 v(xdut.xcore.x2)={vdd}
 + v(xdut.xcore.x3)=0 v(xdut.xcore.x4)={vdd} v(xdut.xcore.x5)=0 v(xdut.xcore.x6)={vdd}
 + v(xdut.xcore.x7)=0 v(xdut.xcore.x8)={vdd} v(xdut.xcore.x9)=0 v(xdut.xcore.x10)={vdd}

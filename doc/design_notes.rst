@@ -303,15 +303,15 @@ bias-on burst of its own code and range (typ, schematic).
 =================================  ==========  =============  ======  =========
 slot                               fc (GHz)    bias-on (GHz)  error   cycles
 =================================  ==========  =============  ======  =========
-range 1 code 15, first after pd    @@C1@@
-range 1 code 0, after code 15      @@C2@@
-range 1 code 15, after code 0      @@C3@@
-range 0 code 15, after range 1     @@C4@@
+range 1 code 15, first after pd    10.560      10.561         0.01%   12
+range 1 code 0, after code 15      7.340       7.329          0.15%   12
+range 1 code 15, after code 0      10.636      10.561         0.71%   12
+range 0 code 15, after range 1     7.497       7.465          0.43%   12
 =================================  ==========  =============  ======  =========
 
 Every change lands within 1% of the bias-on burst in the next slot, so no pd pulse is
-needed. The largest error follows the step up in current (code 0 to 15), where the
-starver gates must recharge within the 32 ns from c0 to the launch.
+needed. The largest error follows the step up in current (code 0 to 15), which the bias
+nodes must make within the 32 ns from c0 to the launch.
 
 Energy of a slot
 ~~~~~~~~~~~~~~~~

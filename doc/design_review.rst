@@ -193,7 +193,8 @@ more by hand (DR14 to DR27).
      - serious
      - Tapers skewed for the forward edge, eight fingers on the stacks and last
        taper stages, the window balance trimmed at the first taper stage, and a
-       3 pF coupling capacitor.
+       3 pF coupling capacitor. The swing at slow_cold is 70 mV, and the row stands
+       pending.
      - The swing row at slow_cold, and ``make blocks`` (edge times, windows, node
        capacitance, node walk).
    * - DR17
@@ -202,8 +203,12 @@ more by hand (DR14 to DR27).
      - serious
      - The footer and header open at c3 on fire, and launch falls at c4, so the
        return passes with the node cut off. fire passes the OOK switch like launch.
+       The pull-up stacks have their end gate next to the node to keep the node's
+       load even along the burst, and their middle nodes dump charge on the
+       isolated node during the return, so the target is not met yet.
      - The slots bench prints ``return_vpp_mv`` over each return edge at every
-       corner (design target 5 mV).
+       corner (design target 5 mV, 7.6 to 25 mV measured, pending as
+       ``return_edge``).
    * - DR18
      - With the starvers on in pd the line leaks about 0.26 uA, the tapers about
        1.1 uA and a floating node about 0.4 uA.
@@ -240,7 +245,8 @@ more by hand (DR14 to DR27).
      - The line and mirror are accepted by the worst gap of the first-order model
        from their own measured law at the three corners (at most 250 MHz).
      - ``tools/band_plan.py`` on the law of ``benches/law.sp``, recorded in
-       ``doc/design_notes.rst``, and the sweep at the three corners.
+       ``doc/design_notes.rst`` (282 MHz, pending as ``band_plan``), and the sweep
+       at the three corners.
    * - DR23
      - The output node's trunk and the coupling capacitor's plate were left out of
        the swing estimate.

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Small PNG plots of a slots run and of fc against code from sweep runs."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import burst  # noqa: E402
+
+FIGURE = re.compile(r"^fc_r([01])_c(\d\d)_ghz = (\S+)$")
+
+
+def slots(folder, output, title):
+    # the three slots of the record, each over its own window
+    time, value = burst.load(Path(folder) / "slots.txt")
+    spans = burst.windows(folder)
+    panels = [("first", "one, first after pd"), ("zero", "zero"), ("held", "one, held bias"),
+              ("return_held", "return of the held slot")]
+    figure, axes = plt.subplots(1, len(panels), figsize=(10, 2.4), sharey=True)
+    for axis, (name, label) in zip(axes, panels):
+        part_time, part_value = burst.cut(time, value, *spans[name])
+        if name in ("first", "held"):
+            # the burst itself, with half a ns either side
+            loud = part_time[abs(part_value) > 0.1 * abs(part_value).max()]
+            keep = (part_time > loud[0] - 0.5e-9) & (part_time < loud[-1] + 0.5e-9)
+            part_time, part_value = part_time[keep], part_value[keep]
+        axis.plot((part_time - part_time[0]) * 1e9, part_value * 1e3, linewidth=0.6)
+        axis.set_title(label, fontsize=8)
+        axis.set_xlabel("ns", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("v(ant) (mV)", fontsize=8)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
+def tuning(folders, output, title):
+    # fc of each code from the sweep's printed figures, one line a range and corner
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner, folder in folders:
+        fcs = {}
+        for line in (Path(folder) / "post.log").read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                fcs[(int(match.group(1)), int(match.group(2)))] = float(match.group(3))
+        if len(fcs) != 32:
+            raise ValueError(f"{folder}: {len(fcs)} codes of fc, expected 32")
+        for band, style in ((0, "--"), (1, "-")):
+            axis.plot(range(16), [fcs[(band, code)] for code in range(16)], style, marker=".",
+                      linewidth=0.8, label=f"{corner}, range {band}")
+    axis.axhspan(6.5, 8.0, color="0.9")
+    axis.set_xlabel("code", fontsize=8)
+    axis.set_ylabel("fc (GHz)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=6, ncol=2)
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["slots", "tuning"])
+    parser.add_argument("folders", nargs="+", help="slots: one run folder; tuning: CORNER=FOLDER of sweep runs")
+    parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--title", default="")
+    args = parser.parse_args(argv)
+    try:
+        if args.kind == "slots":
+            slots(args.folders[0], args.output, args.title)
+        else:
+            pairs = [folder.split("=", 1) for folder in args.folders]
+            if any(len(pair) != 2 for pair in pairs):
+                raise ValueError("tuning takes CORNER=FOLDER")
+            tuning(pairs, args.output, args.title)
+    except (burst.BurstError, ValueError, OSError) as error:
+        print(f"plots.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
