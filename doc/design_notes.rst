@@ -329,7 +329,7 @@ iref pin                               0.60
 line                                   1.22
 tapers                                 5.68
 stacks, footer, header, keeper         3.06
-slot, 15.71 uW at 1 MHz                15.71
+slot, 15.72 uW at 1 MHz                15.72
 =====================================  ==========
 
 The tapers cost most, and line, tapers and stacks together (about 9.3 pJ without the
@@ -365,9 +365,9 @@ Swing at slow_cold
 ~~~~~~~~~~~~~~~~~~
 
 The swing row is held at slow_cold, where the codes centred in band are range 1 codes
-6 to 15 (6.65 to 7.92 GHz), and their swing runs from 85.1 mV down to
-70.4 mV at the highest, range 1 code 15 (``sweep``, slow_cold, schematic), against the
-100 mV of the row. Before the stacks were rewired the highest in-band code, range 1
+6 to 15 (6.65 to 7.92 GHz). In the CI run their swing falls from 84.0 mV at code 6
+to 69.4 mV at the highest, range 1 code 15 (``sweep``, slow_cold, schematic), against
+the 100 mV of the row. Before the stacks were rewired the highest in-band code, range 1
 code 13 at 7.97 GHz, gave 83.1 mV, as the median of a decaying burst. At slow_cold the
 window current is limited by the stack gate edges (27 to 31 ps, ``blocks``) against
 windows of 55 to 130 ps, and by the node capacitance. Wider stacks and last taper
@@ -380,15 +380,29 @@ Operating point of the testbenches
 The slots bench starts in pd, where the range plates, the output node and the footered
 taper nodes float, and at slow_cold its operating point went singular ("timestep too
 small" at the first point). A 1 Tohm shunt on every node (``.option rshunt``) gives them
-a defined level for about 1 pA a node. With the tapers' present first stages the
-burst testbench's operating point at slow_cold, range 1 code 15, still went singular at
-the default tolerance, and reltol = 1e-4 finds it. Both options sit in
-``benches/bench_io.sp``, which every bench of the whole circuit includes.
+a defined level for about 1 pA a node. With the tapers' present first stages, the
+operating point of the burst testbench then failed at some codes and mismatch samples:
+range 1 code 15 at slow_cold (blocks), sample 10 of code8 at typ, and range 0 code 3 at
+slow_cold in the first CI run of this design, which had already passed in an earlier
+sweep. reltol = 1e-4 and node hints for the taps and gates cured the first two but not
+the third, and the tighter tolerance doubled the sweep's run time. Every deck now sets
+``optran 1 1 1 1n 1u 0`` in its control section, so where ngspice's Newton, gmin and
+source stepping fail, a 1 us transient in 1 ns steps finds the point. Its default of
+100 ns steps failed, and 10 ps steps over 100 ns stopped before the keeper had centred
+the node (0.460 V against 0.481 V). In the two failing cases compared, the 1 ns
+transient gave the node levels of a converged run within 0.1 mV. The shunt and the
+hints stay, and the explanation sits in ``benches/bench_io.sp``.
 
 Bench run times
 ~~~~~~~~~~~~~~~
 
-@@TIMES@@
+Wall times on 8 cores, one thread a run. The CI run of ``signoff run`` took 796 s for
+every row at every corner, and the whole of ``.ci/run`` 817 s on a clean clone. The
+single benches, from ``signoff sim`` runs of the design as committed while other runs
+shared the machine, took: sweep at typ 439 s (32 bursts), slots 457 to 593 s, power
+363 s, pd at fast_hot 50 s, code8 with 30 samples 247 s, blocks 92 to 139 s, law 127 to
+147 s and change 1034 s. The longest run bounds the CI run, so it is the slots bench
+at slow_cold or fast_hot.
 
 First cut: the NAND combiner
 ----------------------------

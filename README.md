@@ -28,11 +28,35 @@ and cuts the stacks off again before the line returns.
 ## Results
 
 All figures are from schematic runs (ngspice, kit models, junction areas and wire
-estimates). The bench and corner that made each are named: a bench is a deck under
-`benches/`, run by `signoff sim signoff/putpulse.toml BENCH --corner CORNER` or, in
-CI, by `signoff run signoff/putpulse.toml`.
+estimates). The rows of sweep, slots, power, pd and code8 are from `signoff run
+signoff/putpulse.toml` in CI, and change and law from `signoff sim` runs of those
+benches (`make change`), all on the design as committed.
 
-@@RESULTS@@
+| figure | value (typ, slow_cold, fast_hot unless named) | limit | bench |
+|---|---|---|---|
+| fc, low range, codes 0 to 15 | 5.01 to 7.46, 3.72 to 5.43, 6.47 to 9.71 GHz | | sweep |
+| fc, high range, codes 0 to 15 | 7.33 to 10.56, 5.54 to 7.92, 9.20 to 13.35 GHz | | sweep |
+| widest gap in 6.5 to 8.0 GHz | 243, 177, 275 MHz | at most 300 MHz | sweep, met |
+| code steps where fc does not rise | 0, 0, 0 | none | sweep, met |
+| bw10 of the codes in band | 821 to 967, 823 to 982, 835 to 979 MHz | 500 to 1100 MHz | sweep, met |
+| swing of the codes in band at slow_cold | 69.4 mV (range 1 code 15, 7.92 GHz) | at least 100 mV | sweep, unmet |
+| largest bin below 2 GHz against fc | -10.6, -9.7, -3.2 dB | | sweep |
+| cycles in the first and the held-bias one-bit slot | 12 and 12 at each corner | 12 | slots, met |
+| zero-bit slot | 1.79, 0.96, 2.78 mVpp | at most 5 mV | slots, met |
+| held-bias fc against bias-on fc (range 1 code 8) | 0.51, 0.33, 0.57% | at most 1% | slots, met |
+| return edge at ant | 14.3, 7.6, 25.0 mVpp | 5 mV, design target | slots, unmet |
+| average power, range 1 code 15, typ | 15.72 uW (15.72 pJ a slot) | at most 20 uW | power, met |
+| power-down current, fast_hot | 0.497 uA | at most 1 uA | pd, met |
+| fc sigma/mean at code 8, 30 samples, typ | 1.24% low range, 1.21% high range | at most 3% | code8, met |
+| first burst after a code or range change, typ | within 0.71% of the bias-on burst | 1% | change |
+| top code at slow_cold | 7.84 GHz | 8.1 GHz, design target | law, unmet |
+| bench run times in CI | signoff 796 s wall on 8 cores, whole CI 817 s | 30 minutes | CI |
+
+![v(ant) over the slots bench at typ](doc/slots_typ.png)
+
+![fc against code, both ranges, three corners](doc/tuning.png)
+
+The plots are made by `tools/plots.py` (`make plots`) from the last signoff run.
 
 `signoff/pending` lists every open item with its reason, `doc/design_notes.rst` the
 runs that the design rests on, and `doc/blocks.rst` the block bench at the three
