@@ -62,7 +62,8 @@ Failures met on the way:
   slowly, so the held-bias launch came out 1.2% slow. A 4u iref switch reached 1.12,
   but its charge injection made the held-bias launch 1.1% fast. Both were dropped.
 * Bank units and diode at L = 4u instead of 2u moved the diode drift only from 1.136
-  to 1.124 (``mirror``, three corners), so the drift is not the units' drain voltage.
+  to 1.124 (``mirror``, three corners), so little of the drift comes from the units'
+  drain voltage.
   The change was not kept, because it doubles the vpb capacitance that a held-bias
   slot must recover.
 
@@ -233,7 +234,8 @@ were measured with a provisional line of the trial cells and the first cut's ban
   fast_hot, centres the node at 0.48 to 0.57 V, and brings it back within 1 mV in the
   32 ns from c0 to the launch after a 950 ns idle (the node drifts 0.4 to 11.6 mV in
   idle). From vdd after pd it is within 0.4 mV after 200 ns.
-* The node capacitance is 352 fF at typ (``blocks``), the 20 fF trunk included.
+* The node capacitance was 352 fF at typ (``blocks``, first wiring), the 20 fF trunk
+  included. ``doc/blocks.rst`` has the present figures.
 
 Envelope and window balance on the integrated core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -268,9 +270,9 @@ the same, windows 2, 10 and 18 end gate       159 to 134 mV, 8% ripple        -1
 The last arrangement is kept. The window balance is set mostly by the tapers, whose
 delays (120 to 215 ps) follow the tap's slew. In the high range the falling taps have a
 slow tail, so the falling taper runs 13 to 18 ps later there than in the low range. We
-read this as the range plates being pushed below vss, where the open switch clamps
-them, from the taper delays and tap slews. The plates were not probed during a burst. One trim
-moves both ranges alike, so that gap is the limit. The first stages are now 1.35u/0.18u
+read this from the taper delays and tap slews as the range plates being pushed below
+vss, where the open switch clamps them. The plates were not probed during a burst.
+One trim moves both ranges alike, so that gap is the limit. The first stages are now 1.35u/0.18u
 (rising kind, NMOS/PMOS) and 2u/0.15u (falling kind, PMOS/NMOS). The 2u stage narrowed
 the gap from 17 to 13 ps but loads the falling taps, so fc fell 3 to 4% (top code at
 slow_cold 8.23 to 7.92 GHz, under the 8.1 GHz that the band edge asked for, though the
@@ -286,8 +288,8 @@ kept. The return edge stands open against its 5 mV design target.
 
 The same wiring holds the swing near the late level of the old burst, so the swing at
 slow_cold near 8 GHz fell from 83 mV (the median of a burst that decayed from 117 to
-56 mV) to about 70 mV. The remaining cause of the range gap is the clamp of the falling
-taps' plates. A plate that cannot go below vss in the high range (a PMOS switch to vdd
+56 mV) to about 70 mV. We take the remaining range gap to come from the clamp of the
+falling taps' plates. A plate that cannot go below vss in the high range (a PMOS switch to vdd
 on the falling cells, say) should remove it. A law run of the line with an 8u rising
 core and a 17-unit copy stack, tried against the same imbalance, moved the top code at
 typ from 10.89 to 10.27 GHz and was not kept.

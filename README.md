@@ -117,7 +117,7 @@ pending list.
 | analog/ | one block a file, hand-written SPICE, and the top level putpulse.sp |
 | rtl/ | pp_seq.sv, the slot sequencer |
 | benches/ | ngspice decks of the benches |
-| tools/ | burst.py and blocks.py (measures), band_plan.py (first-order band model), seq_synth.tcl and seq_spice.py (sequencer netlist) |
+| tools/ | burst.py and blocks.py (measures), band_plan.py (first-order band model), plots.py (doc plots), seq_synth.tcl and seq_spice.py (sequencer netlist) |
 | signoff/ | the locked limits copies, putpulse.toml and the pending list |
 | tests/ | unit tests |
-| doc/ | design review table, design notes and block bench results |
+| doc/ | design review table, design notes, block bench results and plots |
