@@ -249,8 +249,8 @@ def code8(folder):
             ("fc_high_ghz", measure_file(folder, "burst_high.txt", fc) / 1e9)], []
 
 
-def windows(folder, name="slots_windows.txt", required=WINDOWS):
-    path = Path(folder) / name
+def windows(folder, filename="slots_windows.txt", required=WINDOWS):
+    path = Path(folder) / filename
     if not path.is_file():
         raise BurstError(f"{path}: missing")
     spans = {}
@@ -321,12 +321,12 @@ def slots(folder):
 def change(folder):
     # each slot window names the bias-on run of its own code and range: c0_r1_after_c15 -> on_c0_r1
     spans = windows(folder, "change_windows.txt", ())
-    slots = [name for name in spans if not name.startswith("on_")]
-    if not slots:
+    slot_names = [name for name in spans if not name.startswith("on_")]
+    if not slot_names:
         raise BurstError(f"{folder}: change_windows.txt names no slot")
 
     lines, errors = [], []
-    for name in slots:
+    for name in slot_names:
         reference = "on_" + name.split("_after_")[0]
         if reference not in spans:
             raise BurstError(f"change_windows.txt: no window {reference} for slot {name}")
