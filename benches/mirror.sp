@@ -15,6 +15,7 @@ XMstarvep dp vbp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38
 Vdp dp 0 {vdd/2}
 
 .control
+optran 1 1 1 1n 1u 0
 set num_threads=1
 foreach c 00 08 15
   alterparam code=$c
