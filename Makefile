@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq test blocks sim change plots signoff ci clean
+.PHONY: all build seq test blocks sim change crossings crossing-runs plots signoff ci clean
 
 all: build
 
@@ -32,6 +32,30 @@ sim: build
 # code and range changed between slots with no pd pulse, at one corner
 change: build
 	signoff sim $(CONFIG) change --corner $(CORNER)
+
+# shortest bench of each block at the four crossings, once, outside CI
+CROSS_CONFIG = crossings/crossings.toml
+CROSSINGS = ss_hv_wcs ff_lv_bcs ss_lv_bcs ff_hv_wcs
+CROSS_BENCHES = slots blocks mirror
+CROSS_LOGS = $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)/$(c).log))
+CROSS_INPUTS = $(CROSS_CONFIG) signoff/putpulse.toml signoff/putpulse.limits.toml $(wildcard analog/*.sp) \
+	benches/bench_io.sp benches/burst_tb.sp benches/top_tb.sp tools/burst.py tools/blocks.py build/seq/pp_seq.sp
+
+crossings: build
+	$(MAKE) -j2 crossing-runs
+	$(PYTHON) tools/crossings.py build/crossings --config $(CROSS_CONFIG) --benches $(CROSS_BENCHES) \
+		--corners $(CROSSINGS) -o doc/crossings.rst
+
+crossing-runs: $(CROSS_LOGS)
+
+# One run folder each, with the log beside it, since --out empties its folder. A run
+# that fails keeps its log with the exit status, and the table shows it as failed.
+.SECONDEXPANSION:
+build/crossings/%.log: $(CROSS_INPUTS) benches/$$(firstword $$(subst /, ,$$*)).sp
+	@mkdir -p $(@D)
+	signoff sim $(CROSS_CONFIG) $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) --samples 0 -j 1 \
+		--out build/crossings/$* > $@.part 2>&1 || echo "signoff sim exit status $$?" >> $@.part
+	mv $@.part $@
 
 # doc plots from the last signoff run's slots (typ) and sweep (three corners)
 RUN = build/signoff/putpulse/spec
