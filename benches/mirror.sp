@@ -1,4 +1,5 @@
-* mirror: starving current of one NMOS and one PMOS starver at codes 0, 8 and 15
+* mirror: starving current of one NMOS and one PMOS starver at codes 0, 8 and 15, and the
+* current and drain voltage at each step of the chain
 
 .include analog/pp_bank.sp
 .include benches/bench_io.sp
@@ -26,11 +27,27 @@ foreach c 00 08 15
   let idiode = @n.xbank.xmdn0.nsg13_lv_nmos[ids]*1e6
   let icopy = @n.xbank.xmcn0.nsg13_lv_nmos[ids]*1e6
   let iref_pin = i(viref)*1e6
+  let iref_in = @n.xbank.xmref.nsg13_lv_nmos[ids]*1e6
+  let icopy_ref = @n.xbank.xmcopy.nsg13_lv_nmos[ids]*1e6
+  let ibank = @n.xbank.xmbank.nsg13_lv_pmos[ids]*1e6
+  let ibase = @n.xbank.xmbase.nsg13_lv_pmos[ids]*1e6
+  let vsd_bank = v(vdd) - v(xbank.dbank)
+  let vsd_base = v(vdd) - v(xbank.ubase)
+  let vds_copy = v(xbank.dcopy)
   echo "istarve_n_c{$c}_ua = $&istarve_n"
   echo "istarve_p_c{$c}_ua = $&istarve_p"
   echo "idiode_c{$c}_ua = $&idiode"
   echo "icopy_c{$c}_ua = $&icopy"
   echo "iref_c{$c}_ua = $&iref_pin"
+  echo "iref_in_c{$c}_ua = $&iref_in"
+  echo "icopy_ref_c{$c}_ua = $&icopy_ref"
+  echo "ibank_c{$c}_ua = $&ibank"
+  echo "ibase_c{$c}_ua = $&ibase"
+  echo "vref_c{$c}_v = $&v(xbank.vref)"
+  echo "viref_c{$c}_v = $&v(iref)"
+  echo "vds_copy_c{$c}_v = $&vds_copy"
+  echo "vsd_bank_c{$c}_v = $&vsd_bank"
+  echo "vsd_base_c{$c}_v = $&vsd_base"
   echo "vbn_c{$c}_v = $&v(vbn)"
   echo "vbp_c{$c}_v = $&v(vbp)"
   destroy all

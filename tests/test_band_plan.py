@@ -117,3 +117,34 @@ def test_garbled_figure_fails():
 def test_empty_log_fails():
     with pytest.raises(ValueError):
         band_plan.law_points(band_plan.parse_figures("nothing here\n"), 1)
+
+
+def test_line_fc_fills_in_every_code():
+    # delays from a known law at codes 0, 8 and 15 give back fc at every code
+    unit, base = 0.6, 16
+    points = [(code, (base + code) * unit, 35.0 + 530.0 / ((base + code) * unit)) for code in (0, 8, 15)]
+    fcs = band_plan.line_fc(points)
+    assert len(fcs) == 16
+    for code in (0, 3, 15):
+        delay = 35.0 + 530.0 / ((base + code) * unit)
+        assert fcs[code] == pytest.approx(1e3 / (2 * delay), rel=1e-9)
+    assert fcs[0] < fcs[15]
+
+
+def test_measured_gaps_of_each_corner_in_either_order():
+    # The high range starts at 7.24 GHz. A low range 1.3 times slower reaches 7.34 GHz and
+    # leaves steps of under 200 MHz, one 1.9 times slower stops at 5.02 GHz and leaves a
+    # 740 MHz hole from 6.5 GHz.
+    close = band_plan.parse_figures(law_log(30.3, 1162.0, 1.5, 20, ratio=1.3))
+    apart = band_plan.parse_figures(law_log(30.3, 1162.0, 1.5, 20, ratio=1.9))
+    forward = band_plan.measured_gaps({"slow_cold": close, "fast_hot": apart})
+    backward = band_plan.measured_gaps({"fast_hot": apart, "slow_cold": close})
+    assert forward == backward
+    assert forward["slow_cold"] == pytest.approx(0.190, abs=0.002)
+    assert forward["fast_hot"] == pytest.approx(0.743, abs=0.002)
+
+
+def test_line_fc_refuses_a_negative_current():
+    points = [(8, 2.0, 500.0), (15, 20.0, 90.0)]
+    with pytest.raises(ValueError):
+        band_plan.line_fc(points)

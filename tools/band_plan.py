@@ -10,6 +10,7 @@ BAND_LOW_GHZ = 6.5
 BAND_HIGH_GHZ = 8.0
 TOP_GHZ = 8.1
 STEERED_UNITS = 15
+STEPPED_CODES = STEERED_UNITS + 1
 CORNERS = ("slow_cold", "typ", "fast_hot")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -126,6 +127,40 @@ def search(laws, scales=None, bases=range(4, 61), ratios=None, shapes=None):
     return best
 
 
+def line_fc(points):
+    """fc in GHz of codes 0 to 15 of one measured range.
+
+    The delays are fitted to d = t0 + k/I, and the diode current to a straight line
+    in the code, since the steered units add to it one by one."""
+    t0, k = fit_law(points)
+    codes = [code for code, _, _ in points]
+    currents = [current for _, current, _ in points]
+    n = len(codes)
+    mean_code = sum(codes) / n
+    mean_current = sum(currents) / n
+    spread = sum((code - mean_code) ** 2 for code in codes)
+    slope = sum((code - mean_code) * (current - mean_current)
+                for code, current in zip(codes, currents)) / spread
+    fcs = []
+    for code in range(STEPPED_CODES):
+        current = mean_current + slope * (code - mean_code)
+        if current <= 0:
+            raise ValueError(f"the current fit goes negative at code {code}")
+        fcs.append(1e3 / (2.0 * (t0 + k / current)))
+    return fcs
+
+
+def measured_gaps(figures):
+    """Gap in GHz of the measured line at each corner, both ranges filled in to 16 codes."""
+    gaps = {}
+    for corner, found in figures.items():
+        fcs = []
+        for band in (0, 1):
+            fcs += line_fc(law_points(found, band))
+        gaps[corner] = gap(fcs)
+    return gaps
+
+
 def load(paths):
     figures = {}
     for item in paths:
@@ -147,6 +182,8 @@ def main(argv=None):
     parser.add_argument("--ratio", type=float, help="evaluate this r instead of searching")
     parser.add_argument("--shaped", action="store_true",
                         help="let r move over the corners as the measured low range does")
+    parser.add_argument("--measured", action="store_true",
+                        help="also print the gaps of the measured line, both ranges fitted on their own")
     args = parser.parse_args(argv)
 
     figures = load(args.logs)
@@ -199,6 +236,13 @@ def main(argv=None):
         print(f"fc_{corner}_r1_c15_ghz = {high[-1]:.3f}")
         print(f"fc_{corner}_r0_c0_ghz = {low[0]:.3f}")
         print(f"fc_{corner}_r0_c15_ghz = {low[-1]:.3f}")
+    if args.measured:
+        gaps = measured_gaps(figures)
+        for corner in CORNERS:
+            print(f"measured_gap_{corner}_mhz = {gaps[corner] * 1e3:.1f}")
+        print(f"measured_worst_gap_mhz = {max(gaps.values()) * 1e3:.1f}")
+        top = line_fc(law_points(figures["slow_cold"], 1))[-1]
+        print(f"measured_top_slow_cold_ghz = {top:.3f}")
     return 0
 
 
