@@ -87,7 +87,8 @@ def test_document_columns_and_failed_run(tmp_path):
               post_log="cycles_first = 12\ncycles_held = 11\nzero_vpp_mv = 1.5\n")
     write_run(tmp_path, "slots", "cold", status="signoff sim exit status 1\n")
     text = crossings.document(tmp_path, ["slots"], ["hot", "cold"], config)
-    assert "hot: ff, 1.08 V, 70 C, res, cap and hbt bcs" in text
+    corners = [line.split() for line in text.splitlines() if line.startswith(("hot ", "cold "))]
+    assert corners == [["hot", "ff", "1.08", "70", "bcs"], ["cold", "ss", "1.32", "0", "wcs"]]
     header = next(line for line in text.splitlines() if line.startswith("figure"))
     assert header.split() == ["figure", "limit", "hot", "cold"]
     held = next(line for line in text.splitlines() if line.startswith("cycles, held-bias"))
