@@ -4,11 +4,11 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq test blocks sim change plots signoff ci clean
+.PHONY: all build seq layout test blocks sim change plots signoff ci clean
 
 all: build
 
-build: seq
+build: seq layout
 
 # sequencer netlist for the transistor benches
 seq: build/seq/pp_seq.sp
@@ -17,6 +17,14 @@ build/seq/pp_seq.sp: rtl/pp_seq.sv tools/seq_synth.tcl tools/seq_spice.py
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/seq/pp_seq.synth.log -c tools/seq_synth.tcl
 	$(PYTHON) tools/seq_spice.py build/seq/pp_seq.json -o $@ --ports "clk strobe pd bias_en clear fire launch"
+
+# drawn core, pp_line and pp_bank
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout: build/layout/pp_line.gds build/layout/pp_bank.gds
+
+build/layout/pp_line.gds build/layout/pp_bank.gds &: layout/core.py
+	klayout -zz -r layout/core.py
 
 test:
 	$(PYTHON) -m pytest -q tests

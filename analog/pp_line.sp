@@ -67,62 +67,4 @@ Xcell23 x22 x23 plate23 rsw vbp vdd vss pp_cell_rise
 Xcell24 x23 x24 plate24 rswb vbn vdd vss pp_cell_fall
 Xdummy x24 xdummy plate25 rsw vbp vdd vss pp_cell_rise
 
-* wire estimates at 0.15 fF/um
-* cell to cell, about 7 um
-Cw_x0 x0 vss 1f
-Cw_x1 x1 vss 1f
-Cw_x2 x2 vss 1f
-Cw_x3 x3 vss 1f
-Cw_x4 x4 vss 1f
-Cw_x5 x5 vss 1f
-Cw_x6 x6 vss 1f
-Cw_x7 x7 vss 1f
-Cw_x8 x8 vss 1f
-Cw_x9 x9 vss 1f
-Cw_x10 x10 vss 1f
-Cw_x11 x11 vss 1f
-Cw_x12 x12 vss 1f
-Cw_x13 x13 vss 1f
-Cw_x14 x14 vss 1f
-Cw_x15 x15 vss 1f
-Cw_x16 x16 vss 1f
-Cw_x17 x17 vss 1f
-Cw_x18 x18 vss 1f
-Cw_x19 x19 vss 1f
-Cw_x20 x20 vss 1f
-Cw_x21 x21 vss 1f
-Cw_x22 x22 vss 1f
-Cw_x23 x23 vss 1f
-Cw_x24 x24 vss 1f
-Cw_xdummy xdummy vss 1f
-* plate to switch, about 2 um
-Cw_plate0 plate0 vss 0.3f
-Cw_plate1 plate1 vss 0.3f
-Cw_plate2 plate2 vss 0.3f
-Cw_plate3 plate3 vss 0.3f
-Cw_plate4 plate4 vss 0.3f
-Cw_plate5 plate5 vss 0.3f
-Cw_plate6 plate6 vss 0.3f
-Cw_plate7 plate7 vss 0.3f
-Cw_plate8 plate8 vss 0.3f
-Cw_plate9 plate9 vss 0.3f
-Cw_plate10 plate10 vss 0.3f
-Cw_plate11 plate11 vss 0.3f
-Cw_plate12 plate12 vss 0.3f
-Cw_plate13 plate13 vss 0.3f
-Cw_plate14 plate14 vss 0.3f
-Cw_plate15 plate15 vss 0.3f
-Cw_plate16 plate16 vss 0.3f
-Cw_plate17 plate17 vss 0.3f
-Cw_plate18 plate18 vss 0.3f
-Cw_plate19 plate19 vss 0.3f
-Cw_plate20 plate20 vss 0.3f
-Cw_plate21 plate21 vss 0.3f
-Cw_plate22 plate22 vss 0.3f
-Cw_plate23 plate23 vss 0.3f
-Cw_plate24 plate24 vss 0.3f
-Cw_plate25 plate25 vss 0.3f
-* switch gate trunk along the line, about 150 um
-Cw_rsw rsw vss 22f
-Cw_rswb rswb vss 22f
 .ends pp_line
