@@ -50,6 +50,7 @@ class Drawing:
         return self.layout.layer(*spec)
 
     def box(self, spec, x1, y1, x2, y2):
+        x1, y1, x2, y2 = (round(value / 0.005) * 0.005 for value in (x1, y1, x2, y2))
         self.top.shapes(self.layer(spec)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def label(self, level, text, x, y):
@@ -290,9 +291,369 @@ def draw_line():
     return d
 
 
+
+# ---------------------------------------------------------------- pp_bank
+
+# The bank is drawn in two halves around a channel of horizontal Metal4 tracks, one
+# track a net. Every terminal drops straight onto its track on Metal3, so each block
+# keeps Metal3 free apart from its own drops. NMOS blocks sit below the channel, PMOS
+# blocks above it in one well.
+
+TRACKS = ["vss", "vdd", "iref", "dref", "vref", "dcopy", "dbank", "vpb", "ubase",
+          "unit0", "unit1", "unit2", "unit3", "dn", "vbn", "dc", "dp", "vbp",
+          "en", "enb", "pdb", "bias_enb", "selb0", "selb1", "selb2", "selb3",
+          "pd", "bias_en", "code0", "code1", "code2", "code3"]
+TRACK_PITCH = 0.6
+CHANNEL_TOP = 0.3 + TRACK_PITCH * len(TRACKS)
+WEST_PORTS = ["vss", "vdd", "iref", "pd", "bias_en", "code0", "code1", "code2", "code3"]
+EAST_PORTS = ["vbn", "vbp"]
+
+# unit array, rows from the channel up, dummies around the edge
+# A bank diode, B base of 16, 8 4 2 1 the steered units, T trim of the diode, X dummy
+UNIT_MAP = [
+    "ABABABA",
+    "BAECEAB",
+    "ABDEBAB",
+    "TDEUEDX",
+    "BABEDBA",
+    "BAECEAB",
+    "ABABABA",
+]
+UNIT_NET = {"A": "dbank", "T": "dbank", "B": "ubase", "8": "unit3", "E": "unit3",
+            "D": "unit2", "C": "unit1", "U": "unit0"}
+UNIT_PITCH = 3.2
+TRIM = "0.3u"
+
+# switches and parking devices: drain, gate, source, width
+NMOS_SWITCHES = [
+    ("iref", "en", "dref", BANK_SWITCH), ("dref", "en", "vref", BANK_SWITCH),
+    ("dbank", "en", "dcopy", BANK_SWITCH), ("dbank", "en", "vpb", BANK_SWITCH),
+    ("dn", "en", "vbn", BANK_SWITCH), ("dp", "en", "dc", "2u"),
+    ("dp", "en", "vbp", BANK_SWITCH), ("vbn", "pd", "vss", BANK_PARK),
+    ("vref", "pd", "vss", BANK_PARK),
+]
+PMOS_SWITCHES = [
+    ("dref", "enb", "vref", BANK_SWITCH), ("dbank", "enb", "vpb", BANK_SWITCH),
+    ("dn", "enb", "ubase", BANK_SWITCH), ("dn", "selb0", "unit0", BANK_SWITCH),
+    ("dn", "selb1", "unit1", BANK_SWITCH), ("dn", "selb2", "unit2", BANK_SWITCH),
+    ("dn", "selb3", "unit3", BANK_SWITCH), ("dn", "enb", "vbn", BANK_SWITCH),
+    ("dp", "enb", "vbp", BANK_SWITCH), ("vbp", "pdb", "vdd", BANK_PARK),
+    ("vpb", "pdb", "vdd", BANK_PARK),
+]
+# kit gates: cell, output, inputs by pin
+GATES = [
+    ("sg13g2_inv_1", {"Y": "pdb", "A": "pd"}),
+    ("sg13g2_inv_1", {"Y": "bias_enb", "A": "bias_en"}),
+    ("sg13g2_nor2_1", {"Y": "en", "A": "bias_enb", "B": "pd"}),
+    ("sg13g2_inv_1", {"Y": "enb", "A": "en"}),
+    ("sg13g2_nand2_1", {"Y": "selb0", "A": "code0", "B": "en"}),
+    ("sg13g2_nand2_1", {"Y": "selb1", "A": "code1", "B": "en"}),
+    ("sg13g2_nand2_1", {"Y": "selb2", "A": "code2", "B": "en"}),
+    ("sg13g2_nand2_1", {"Y": "selb3", "A": "code3", "B": "en"}),
+]
+# pin centre and the x of its drop, relative to the cell
+GATE_PINS = {
+    "sg13g2_inv_1": (1.44, {"A": (0.465, 1.685, 0.465), "Y": (0.97, 2.4, 0.97)}),
+    "sg13g2_nor2_1": (1.92, {"A": (0.515, 1.685, 0.515), "B": (1.41, 1.685, 1.41),
+                             "Y": (1.41, 2.7, 1.86)}),
+    "sg13g2_nand2_1": (1.92, {"B": (0.475, 1.685, 0.475), "Y": (0.96, 2.6, 0.96),
+                              "A": (1.435, 1.685, 1.435)}),
+}
+
+
+class Bank(Drawing):
+    def __init__(self):
+        super().__init__("pp_bank")
+        self.drops = {net: [] for net in TRACKS}
+
+    def track_y(self, net):
+        return 0.3 + TRACK_PITCH * TRACKS.index(net) + TRACK_PITCH / 2
+
+    def drop(self, net, x, y, level):
+        # From a terminal at (x, y) straight onto the net's track: Metal3 from below the
+        # channel, Metal5 from above, so drops of the two halves never meet.
+        ty = self.track_y(net)
+        drop_level = 3 if y < ty else 5
+        if level == 1:
+            self.box(METAL[1], x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        for step in range(level, drop_level):
+            self.box(VIA[step], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            if step + 1 < drop_level:
+                self.box(METAL[step + 1], x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+        self.box(METAL[drop_level], x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145)
+        via = VIA[3] if drop_level == 3 else VIA[4]
+        self.box(via, x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+        self.drops[net].append(x)
+
+    def device(self, kind, width, length, fingers, x, edge, facing):
+        # facing +1: channel above, so the active's top is at edge; -1 the other way
+        finger = um(width) / fingers
+        y = edge - finger if facing > 0 else edge
+        self.pcell(kind, x, y, w=width, l=length, ng=str(fingers))
+        pitch = um(length) + 0.38
+        strips = [x + 0.15 + pitch * k for k in range(fingers + 1)]
+        gates = [(x + 0.34 + pitch * k, x + 0.34 + pitch * k + um(length)) for k in range(fingers)]
+        return strips, gates, finger
+
+    def gate_bar(self, gates, edge, facing, contact_x):
+        # poly bar on the channel side of the fingers, one contact
+        near = edge + facing * 0.18
+        far = edge + facing * 0.54
+        self.box(GATPOLY, min(gates[0][0], contact_x - 0.15), near, max(gates[-1][1], contact_x + 0.15), far)
+        mid = edge + facing * 0.36
+        self.contact(contact_x, mid)
+        self.box(METAL[1], contact_x - 0.15, mid - 0.15, contact_x + 0.15, mid + 0.15)
+        return mid
+
+    def strip_bar(self, strips, y, x_end):
+        # join strips on Metal2 and run the bar out to its drop
+        for sx in strips:
+            self.box(METAL[1], sx - 0.145, y - 0.145, sx + 0.145, y + 0.145)
+            self.box(VIA[1], sx - 0.095, y - 0.095, sx + 0.095, y + 0.095)
+        left = min(strips + [x_end]) - 0.145
+        right = max(strips + [x_end]) + 0.145
+        self.box(METAL[2], left, y - 0.13, right, y + 0.13)
+
+
+def switch_row(b, devices, kind, x0, edge, facing):
+    slot = 2.6
+    for index, (drain, gate, source, width) in enumerate(devices):
+        s = x0 + slot * index
+        strips, gates, finger = b.device(kind, width, "0.13u", 1, s + 0.8, edge, facing)
+        depth = min(0.3, finger / 2)
+        y = edge - facing * depth
+        b.strip_bar([strips[0]], y, s + 0.3)
+        b.strip_bar([strips[1]], y, s + 2.2)
+        b.drop(source, s + 0.3, y, 2)
+        b.drop(drain, s + 2.2, y, 2)
+        mid = b.gate_bar(gates, edge, facing, (gates[0][0] + gates[0][1]) / 2)
+        b.drop(gate, (gates[0][0] + gates[0][1]) / 2, mid, 1)
+    return x0 + slot * len(devices)
+
+
+def reference_pair(b, x0, edge):
+    x = x0
+    for drain in ("dref", "dcopy"):
+        kind, width, length, fingers = BANK_REF
+        strips, gates, finger = b.device(kind, width, length, fingers, x, edge, 1)
+        mid = b.gate_bar(gates, edge, 1, (gates[0][0] + gates[0][1]) / 2)
+        b.drop("vref", (gates[0][0] + gates[0][1]) / 2, mid, 1)
+        b.strip_bar(strips[1::2], edge - 0.6, strips[1])
+        b.drop(drain, strips[1], edge - 0.6, 2)
+        b.strip_bar(strips[0::2], edge - finger + 0.6, strips[0])
+        b.drop("vss", strips[0], edge - finger + 0.6, 2)
+        x = strips[-1] + 1.2
+    return x
+
+
+def series_stack(b, spec, x0, edge, facing, start, end, gate):
+    # 16 devices in two columns of 8: down the first column, back up the second
+    kind, width, fingers = spec
+    finger = um(width) / fingers
+    gap = 0.8
+    column_b = x0 + 2.34 + 1.0
+    middle = x0 + 2.34 + 0.5
+    for index in range(16):
+        column = x0 if index < 8 else column_b
+        slot = index if index < 8 else 15 - index
+        top = edge - facing * slot * (finger + gap)
+        strips, gates, _ = b.device(kind, width, "0.13u", fingers, column, top, facing)
+        bottom = top - facing * finger
+        # earlier device on the odd strips, later on the even ones
+        toward_start = 1 if index < 8 else -1
+        for k, sx in enumerate(strips):
+            goes_up = (k % 2 == 1) == (toward_start > 0)
+            if index == 7 and k % 2 == 0 or index == 8 and k % 2 == 1:
+                goes_up = False
+            target = top + facing * gap / 2 if goes_up else bottom - facing * gap / 2
+            reach = top if goes_up else bottom
+            b.box(METAL[1], sx - 0.08, reach, sx + 0.08, target)
+        # poly bar into the gap below, joined across both columns at the middle
+        if slot < 7 and index < 8:
+            near = bottom - facing * 0.18
+            far = bottom - facing * (gap - 0.18)
+            b.box(GATPOLY, x0 + 0.34, near, column_b + 2.0, far)
+            b.contact(middle, bottom - facing * gap / 2)
+    # gap bars, joining each column's strips at every gap
+    for slot in range(-1, 8):
+        y = edge + facing * gap / 2 - facing * (slot + 1) * (finger + gap)
+        if slot == 7:
+            b.box(METAL[1], x0 + 0.07, y - 0.1, column_b + 2.27, y + 0.1)
+            continue
+        for column in (x0, column_b):
+            b.box(METAL[1], column + 0.07, y - 0.1, column + 2.27, y + 0.1)
+    if kind == "pmos":
+        far_end = edge - facing * (8 * (finger + gap) - gap)
+        for column in (x0, column_b):
+            b.box(PSD, column - 0.18, min(edge, far_end) - 0.3, column + 2.52, max(edge, far_end) + 0.3)
+    # gate line between the columns
+    lowest = edge - facing * (7 * (finger + gap) - gap / 2)
+    top_y = edge + facing * 0.9
+    b.box(METAL[1], middle - 0.13, min(lowest, top_y) - 0.13, middle + 0.13, max(lowest, top_y) + 0.13)
+    b.drop(gate, middle, top_y, 1)
+    b.drop(start, x0 + 0.66, edge + facing * gap / 2, 1)
+    b.drop(end, column_b + 1.68, edge + facing * gap / 2, 1)
+    return column_b + 2.34
+
+
+def unit_array(b, x0, y0):
+    # rows from y0 upwards, dummy ring around UNIT_MAP
+    rows = ["X" * (len(UNIT_MAP[0]) + 2)] + ["X" + row + "X" for row in UNIT_MAP] + ["X" * (len(UNIT_MAP[0]) + 2)]
+    width = len(rows[0]) * UNIT_PITCH
+    nets = ["dbank", "ubase", "unit3", "unit2", "unit1", "unit0", "vpb"]
+    bus_x = {net: x0 + width + 0.6 + 0.6 * index for index, net in enumerate(nets)}
+    bus_top = {net: None for net in nets}
+    bus_low = {net: None for net in nets}
+    yb = y0
+    for row in rows:
+        row_nets = []
+        for symbol in row:
+            net = UNIT_NET.get(symbol)
+            if net and net not in row_nets:
+                row_nets.append(net)
+        ya = yb + 1.26
+        # supply rail with the well tie under it
+        b.box(METAL[1], x0 - 0.9, yb, x0 + width, yb + 0.46)
+        b.box(ACTIV, x0 - 0.9, yb + 0.08, x0 + width - 0.2, yb + 0.38)
+        x = x0 - 0.75
+        while x < x0 + width - 0.4:
+            b.contact(x, yb + 0.23)
+            x += 0.5
+        b.box(PSD, x0 + 0.08, ya - 0.3, x0 + (len(row) - 1) * UNIT_PITCH + 0.26 + 2.86, ya + 1.3)
+        track = {net: ya + 1.45 + 0.55 * index for index, net in enumerate(row_nets)}
+        for column, symbol in enumerate(row):
+            x = x0 + column * UNIT_PITCH + 0.26
+            width_text = TRIM if symbol == "T" else BANK_UNIT[1]
+            strips, gates, finger = b.device(BANK_UNIT[0], width_text, BANK_UNIT[2], 1, x, ya, -1)
+            mid = b.gate_bar(gates, ya, -1, (gates[0][0] + gates[0][1]) / 2)
+            gx = (gates[0][0] + gates[0][1]) / 2
+            b.box(METAL[1], strips[0] - 0.08, yb + 0.2, strips[0] + 0.08, ya + 0.1)
+            if symbol == "X":
+                b.box(METAL[1], gx - 0.13, yb + 0.2, gx + 0.13, mid)
+                b.box(METAL[1], strips[1] - 0.08, yb + 0.2, strips[1] + 0.08, ya + 0.1)
+                continue
+            b.box(VIA[1], gx - 0.095, mid - 0.095, gx + 0.095, mid + 0.095)
+            ty = track[UNIT_NET[symbol]]
+            b.box(METAL[1], strips[1] - 0.08, ya, strips[1] + 0.08, ty)
+            b.box(METAL[1], strips[1] - 0.145, ty - 0.145, strips[1] + 0.145, ty + 0.145)
+            b.box(VIA[1], strips[1] - 0.095, ty - 0.095, strips[1] + 0.095, ty + 0.095)
+        if row_nets:
+            first = x0 + UNIT_PITCH + 0.26
+            b.wire(2, first, ya - 0.36, bus_x["vpb"], ya - 0.36, 0.3)
+            b.box(VIA[2], bus_x["vpb"] - 0.095, ya - 0.36 - 0.095, bus_x["vpb"] + 0.095, ya - 0.36 + 0.095)
+            bus_top["vpb"] = ya - 0.36
+            if bus_low["vpb"] is None:
+                bus_low["vpb"] = ya - 0.36
+        for net, ty in track.items():
+            b.wire(2, first, ty, bus_x[net], ty, 0.3)
+            b.box(VIA[2], bus_x[net] - 0.095, ty - 0.095, bus_x[net] + 0.095, ty + 0.095)
+            bus_top[net] = ty
+            if bus_low[net] is None:
+                bus_low[net] = ty
+        yb = ya + 1.45 + 0.55 * max(len(row_nets), 1) + 0.2
+    top = yb
+    for net in nets:
+        b.box(METAL[3], bus_x[net] - 0.1, bus_low[net] - 0.4, bus_x[net] + 0.1, bus_top[net] + 0.4)
+        b.drop(net, bus_x[net], bus_low[net], 3)
+    b.drop("vdd", x0 - 0.7, y0 + 0.23, 1)
+    return bus_x["vpb"] + 0.6, top
+
+
+def tap_strip(b, x1, x2, y, kind):
+    # substrate or well tie, Activ 0.4 high with its Metal1
+    b.box(ACTIV, x1, y, x2, y + 0.4)
+    if kind == "p":
+        b.box(PSD, x1 - 0.1, y - 0.1, x2 + 0.1, y + 0.5)
+    b.box(METAL[1], x1, y - 0.05, x2, y + 0.45)
+    x = x1 + 0.15
+    while x < x2 - 0.15:
+        b.contact(x, y + 0.2)
+        x += 0.5
+
+
+def tap_column(b, x, y1, y2, kind):
+    b.box(ACTIV, x, y1, x + 0.4, y2)
+    if kind == "p":
+        b.box(PSD, x - 0.1, y1, x + 0.5, y2)
+    b.box(METAL[1], x, y1, x + 0.4, y2)
+    y = y1 + 0.3
+    while y < y2 - 0.3:
+        b.contact(x + 0.2, y)
+        y += 0.5
+
+
+def draw_bank():
+    b = Bank()
+    edge_low = -1.8
+    edge_high = CHANNEL_TOP + 1.6
+    n_height = 8 * (um(BANK_NSTACK[1]) / BANK_NSTACK[2] + 0.8)
+    p_height = 8 * (um(BANK_PSTACK[1]) / BANK_PSTACK[2] + 0.8)
+    low = edge_low - 0.5 - n_height - 1.0
+
+    # kit gates, west end of the lower half
+    x = 0.0
+    base = edge_low - 4.0
+    for name, pins in GATES:
+        cell_width, places = GATE_PINS[name]
+        b.stdcell(name, x, base)
+        for pin, net in pins.items():
+            px, py, drop_x = places[pin]
+            b.box(VIA[1], x + px - 0.095, base + py - 0.095, x + px + 0.095, base + py + 0.095)
+            b.box(METAL[2], x + min(px, drop_x) - 0.195, base + py - 0.195, x + max(px, drop_x) + 0.195, base + py + 0.195)
+            b.drop(net, x + drop_x, base + py, 2)
+        x += cell_width
+    gates_end = x
+    b.box(METAL[1], -1.2, base - 0.22, 0.0, base + 0.22)
+    b.box(METAL[1], -0.6, base + 3.56, 0.0, base + 4.0)
+    b.drop("vss", -1.0, base, 1)
+    b.drop("vdd", -0.4, base + 3.78, 1)
+
+    # lower half: switches, reference pair, vbn diode and its copy, ties beside the stacks
+    x = switch_row(b, NMOS_SWITCHES, "nmos", gates_end + 1.0, edge_low, 1)
+    x = reference_pair(b, x + 0.6, edge_low)
+    tap_column(b, x + 0.4, low + 0.4, -0.6, "p")
+    x = series_stack(b, BANK_NSTACK, x + 1.6, edge_low - 0.5, 1, "dn", "vss", "vbn")
+    tap_column(b, x + 0.6, low + 0.4, -0.6, "p")
+    east_low = series_stack(b, BANK_NSTACK, x + 1.8, edge_low - 0.5, 1, "dc", "vss", "vbn")
+
+    # upper half: unit array, switches, vbp diode
+    x, array_top = unit_array(b, 0.9, edge_high)
+    x = switch_row(b, PMOS_SWITCHES, "pmos", x + 0.4, edge_high + 0.2, -1)
+    high = max(array_top, edge_high + 0.6 + p_height + 0.6)
+    tap_column(b, x + 0.4, CHANNEL_TOP + 0.9, high, "n")
+    east_high = series_stack(b, BANK_PSTACK, x + 1.6, edge_high + 0.6, -1, "dp", "vdd", "vbp")
+
+    # ties along both sides of each half, joined by the columns and the array's strap
+    east = max(east_low, east_high) + 1.0
+    tap_strip(b, -1.6, east, low, "p")
+    tap_strip(b, gates_end + 0.4, east, -0.6, "p")
+    tap_strip(b, 0.0, east - 0.4, CHANNEL_TOP + 0.5, "n")
+    tap_strip(b, 0.0, east - 0.4, high, "n")
+    b.box(METAL[1], 0.0, CHANNEL_TOP + 0.45, 0.4, high + 0.45)
+    b.drop("vss", -1.45, low + 0.2, 1)
+    b.box(NWELL, -0.6, CHANNEL_TOP + 0.2, east, high + 0.8)
+
+    # channel tracks, ports on its ends
+    for net in TRACKS:
+        xs = b.drops[net]
+        if not xs:
+            continue
+        left = -2.0 if net in WEST_PORTS else min(xs)
+        right = east if net in EAST_PORTS else max(xs)
+        y = b.track_y(net)
+        b.box(METAL[4], left - 0.15, y - 0.15, right + 0.15, y + 0.15)
+        if net in WEST_PORTS:
+            b.label(4, net, left, y)
+        if net in EAST_PORTS:
+            b.label(4, net, right, y)
+    return b
+
+
 def main():
     line = draw_line()
     line.write(os.path.join(OUT, "pp_line.gds"))
+    bank = draw_bank()
+    bank.write(os.path.join(OUT, "pp_bank.gds"))
 
 
 if __name__ == "__main__":
