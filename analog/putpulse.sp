@@ -27,7 +27,8 @@ Xdecap3 vdd_comb vss cap_cmim w=29u l=29u
 * Analog core, also driven on its own with the bias held on by the burst benches
 * Wire estimates at 0.15 fF/um from the floorplan: sequencer, bank and OOK switch at
 * the line's input end, tapers in a row beside the cells, stacks in a row beside the
-* tapers, coupling capacitor at the output pad.
+* tapers, coupling capacitor at the output pad. The line and bank are drawn and abut,
+* so their taps and bias wires come from the extraction.
 .subckt pp_core launch fire clear bias_en data code0 code1 code2 code3 range pd iref ant
 + vdd_ook vdd_bank vdd_line vdd_drv vdd_comb vss
 Xbank iref code0 code1 code2 code3 bias_en pd vbn vbp vdd_bank vss pp_bank
@@ -52,37 +53,6 @@ Cw_pd pd vss 22f
 * OOK switch to the line's front cell and to the combiner's fire buffer
 Cw_xin xin vss 1.5f
 Cw_fire_g fire_g vss 7.5f
-
-* bias wires run the 150 um length of the line
-Cw_vbn vbn vss 25f
-Cw_vbp vbp vss 25f
-
-* taps to their tapers, 10 um each
-Cw_x0 x0 vss 1.5f
-Cw_x1 x1 vss 1.5f
-Cw_x2 x2 vss 1.5f
-Cw_x3 x3 vss 1.5f
-Cw_x4 x4 vss 1.5f
-Cw_x5 x5 vss 1.5f
-Cw_x6 x6 vss 1.5f
-Cw_x7 x7 vss 1.5f
-Cw_x8 x8 vss 1.5f
-Cw_x9 x9 vss 1.5f
-Cw_x10 x10 vss 1.5f
-Cw_x11 x11 vss 1.5f
-Cw_x12 x12 vss 1.5f
-Cw_x13 x13 vss 1.5f
-Cw_x14 x14 vss 1.5f
-Cw_x15 x15 vss 1.5f
-Cw_x16 x16 vss 1.5f
-Cw_x17 x17 vss 1.5f
-Cw_x18 x18 vss 1.5f
-Cw_x19 x19 vss 1.5f
-Cw_x20 x20 vss 1.5f
-Cw_x21 x21 vss 1.5f
-Cw_x22 x22 vss 1.5f
-Cw_x23 x23 vss 1.5f
-Cw_x24 x24 vss 1.5f
 
 * taper outputs to their two stack gates, 15 um each
 Cw_g0 g0 vss 2.2f
