@@ -128,8 +128,7 @@ TRUNK = {"vbn": 6.35, "rsw": 6.95, "rswb": 8.15, "vbp": 8.75}
 HOP = 7.55
 NWELL_BOTTOM = 7.5
 NWELL_TOP = 17.3
-CAP_BOTTOM = 17.6
-ROW_TOP = 23.3
+ROW_TOP = 17.3
 
 LEFT_STACK = 2.35
 IN_CONTACT = RIGHT - 0.37
@@ -207,24 +206,26 @@ def line_column(d, kind, x0, index):
     d.wire(3, spine, N_EDGE - 0.3, spine, spine_top, 0.2)
     d.stack(spine, HOP, 2, 3)
 
-    # range cap, its top plate reached over an island above the cap
-    cap_x = x0 + COLUMN / 2 - 1.985 + 0.6
-    d.pcell("cmim", cap_x, CAP_BOTTOM + 0.6, w=RANGE_CAP, l=RANGE_CAP)
-    plate_top = CAP_BOTTOM + 1.2 + um(RANGE_CAP)
-    island_y = plate_top + 0.3 + 0.31
+    # range cap over the channel, its top plate reached over an island above it
     centre = x0 + COLUMN / 2
+    d.pcell("cmim", centre - um(RANGE_CAP) / 2, HOP - um(RANGE_CAP) / 2, w=RANGE_CAP, l=RANGE_CAP)
+    plate_top = HOP + um(RANGE_CAP) / 2 + 0.6
+    plate_bottom = HOP - um(RANGE_CAP) / 2 - 0.6
+    island_y = plate_top + 0.3 + 0.31
     d.stack(spine, island_y, 3, 4)
     d.wire(4, spine, island_y, centre, island_y, 0.39)
     d.stack(centre, island_y, 4, 5)
     d.box(METAL[5], centre - 0.31, island_y - 0.31, centre + 0.31, island_y + 0.31)
     d.box(VIA[5], centre - 0.21, island_y - 0.21, centre + 0.21, island_y + 0.21)
-    d.box(METAL[6], centre - 0.82, CAP_BOTTOM + 2.0, centre + 0.82, island_y + 0.63)
+    d.box(METAL[6], centre - 0.82, HOP, centre + 0.82, island_y + 0.63)
 
-    # plate riser from the switch drain into the bottom plate
-    switch_edge = P_EDGE + 0.3 if kind == "fall" else N_EDGE - 0.3
-    riser_top = CAP_BOTTOM + 1.0
-    d.wire(3, riser, switch_edge, riser, riser_top, 0.2)
-    d.stack(riser, riser_top, 3, 5)
+    # switch drain straight up into the bottom plate
+    switch_y = P_EDGE + 0.3 if kind == "fall" else N_EDGE - 0.3
+    d.stack(riser, switch_y, 3, 5)
+    if kind == "fall":
+        d.box(METAL[5], riser - 0.195, plate_top - 0.2, riser + 0.195, switch_y + 0.195)
+    else:
+        d.box(METAL[5], riser - 0.195, switch_y - 0.195, riser + 0.195, plate_bottom + 0.2)
     return spine
 
 
@@ -299,9 +300,10 @@ def draw_line():
 # keeps Metal3 free apart from its own drops. NMOS blocks sit below the channel, PMOS
 # blocks above it in one well.
 
+# vbn and vbp sit four tracks apart, as the line's trunks do, so the cells abut
 TRACKS = ["vss", "vdd", "iref", "dref", "vref", "dcopy", "dbank", "vpb", "ubase",
-          "unit0", "unit1", "unit2", "unit3", "dn", "vbn", "dc", "dp", "vbp",
-          "en", "enb", "pdb", "bias_enb", "selb0", "selb1", "selb2", "selb3",
+          "unit0", "unit1", "unit2", "unit3", "dn", "vbn", "dc", "dp", "en", "vbp",
+          "enb", "pdb", "bias_enb", "selb0", "selb1", "selb2", "selb3",
           "pd", "bias_en", "code0", "code1", "code2", "code3"]
 TRACK_PITCH = 0.6
 CHANNEL_TOP = 0.3 + TRACK_PITCH * len(TRACKS)
@@ -432,68 +434,82 @@ def switch_row(b, devices, kind, x0, edge, facing):
 
 
 def reference_pair(b, x0, edge):
-    x = x0
-    for drain in ("dref", "dcopy"):
-        kind, width, length, fingers = BANK_REF
-        strips, gates, finger = b.device(kind, width, length, fingers, x, edge, 1)
-        mid = b.gate_bar(gates, edge, 1, (gates[0][0] + gates[0][1]) / 2)
-        b.drop("vref", (gates[0][0] + gates[0][1]) / 2, mid, 1)
-        b.strip_bar(strips[1::2], edge - 0.6, strips[1])
-        b.drop(drain, strips[1], edge - 0.6, 2)
-        b.strip_bar(strips[0::2], edge - finger + 0.6, strips[0])
-        b.drop("vss", strips[0], edge - finger + 0.6, 2)
-        x = strips[-1] + 1.2
-    return x
+    # one above the other, each dropping from its own fingers so the drops never meet
+    kind, width, length, fingers = BANK_REF
+    finger = um(width) / fingers
+    for row, drain in enumerate(("dref", "dcopy")):
+        top = edge - row * (finger + 1.4)
+        strips, gates, _ = b.device(kind, width, length, fingers, x0, top, 1)
+        gate = gates[2 * row]
+        mid = b.gate_bar(gates, top, 1, (gate[0] + gate[1]) / 2)
+        b.drop("vref", (gate[0] + gate[1]) / 2, mid, 1)
+        b.strip_bar(strips[1::2], top - 0.6, strips[1 + 2 * row])
+        b.drop(drain, strips[1 + 2 * row], top - 0.6, 2)
+        b.strip_bar(strips[0::2], top - finger + 0.6, strips[4 * row])
+        b.drop("vss", strips[4 * row], top - finger + 0.6, 2)
+    return strips[-1] + 0.3
 
 
-def series_stack(b, spec, x0, edge, facing, start, end, gate):
-    # 16 devices in two columns of 8: down the first column, back up the second
+def series_stack(b, spec, x0, edge, facing, start, end, gate, columns=4):
+    # 16 devices folded into columns, down the first, up the second and so on, so every
+    # junction between columns is a short bar at one end
     kind, width, fingers = spec
     finger = um(width) / fingers
     gap = 0.8
-    column_b = x0 + 2.34 + 1.0
-    middle = x0 + 2.34 + 0.5
+    rows = 16 // columns
+    pitch = 2.34 + 1.0
+    lefts = [x0 + pitch * column for column in range(columns)]
+    middles = [lefts[column] + 2.84 for column in range(0, columns, 2)]
     for index in range(16):
-        column = x0 if index < 8 else column_b
-        slot = index if index < 8 else 15 - index
+        column, place = divmod(index, rows)
+        slot = place if column % 2 == 0 else rows - 1 - place
         top = edge - facing * slot * (finger + gap)
-        strips, gates, _ = b.device(kind, width, "0.13u", fingers, column, top, facing)
+        strips, gates, _ = b.device(kind, width, "0.13u", fingers, lefts[column], top, facing)
         bottom = top - facing * finger
-        # earlier device on the odd strips, later on the even ones
-        toward_start = 1 if index < 8 else -1
+        # odd strips reach the earlier device, even strips the later one
         for k, sx in enumerate(strips):
-            goes_up = (k % 2 == 1) == (toward_start > 0)
-            if index == 7 and k % 2 == 0 or index == 8 and k % 2 == 1:
-                goes_up = False
-            target = top + facing * gap / 2 if goes_up else bottom - facing * gap / 2
-            reach = top if goes_up else bottom
-            b.box(METAL[1], sx - 0.08, reach, sx + 0.08, target)
-        # poly bar into the gap below, joined across both columns at the middle
-        if slot < 7 and index < 8:
+            toward_channel = (k % 2 == 1) == (column % 2 == 0)
+            if toward_channel:
+                b.box(METAL[1], sx - 0.08, top, sx + 0.08, top + facing * gap / 2)
+            else:
+                b.box(METAL[1], sx - 0.08, bottom, sx + 0.08, bottom - facing * gap / 2)
+        # one poly bar across all columns in each gap, contacted at the gate lines
+        if column == 0 and slot < rows - 1:
             near = bottom - facing * 0.18
             far = bottom - facing * (gap - 0.18)
-            b.box(GATPOLY, x0 + 0.34, near, column_b + 2.0, far)
-            b.contact(middle, bottom - facing * gap / 2)
-    # gap bars, joining each column's strips at every gap
-    for slot in range(-1, 8):
-        y = edge + facing * gap / 2 - facing * (slot + 1) * (finger + gap)
-        if slot == 7:
-            b.box(METAL[1], x0 + 0.07, y - 0.1, column_b + 2.27, y + 0.1)
-            continue
-        for column in (x0, column_b):
-            b.box(METAL[1], column + 0.07, y - 0.1, column + 2.27, y + 0.1)
+            b.box(GATPOLY, x0 + 0.34, near, lefts[-1] + 2.0, far)
+            for middle in middles:
+                b.contact(middle, bottom - facing * gap / 2)
+
+    def bar(first, last, y):
+        b.box(METAL[1], lefts[first] + 0.07, y - 0.1, lefts[last] + 2.27, y + 0.1)
+
+    for slot in range(rows - 1):
+        y = edge - facing * (slot * (finger + gap) + finger + gap / 2)
+        for column in range(columns):
+            bar(column, column, y)
+    near_end = edge + facing * gap / 2
+    far_end = edge - facing * ((rows - 1) * (finger + gap) + finger + gap / 2)
+    bar(0, 0, near_end)
+    for column in range(1, columns - 1, 2):
+        bar(column, column + 1, near_end)
+    bar(columns - 1, columns - 1, near_end)
+    for column in range(0, columns, 2):
+        bar(column, column + 1, far_end)
     if kind == "pmos":
-        far_end = edge - facing * (8 * (finger + gap) - gap)
-        for column in (x0, column_b):
-            b.box(PSD, column - 0.18, min(edge, far_end) - 0.3, column + 2.52, max(edge, far_end) + 0.3)
-    # gate line between the columns
-    lowest = edge - facing * (7 * (finger + gap) - gap / 2)
+        extent = edge - facing * (rows * (finger + gap) - gap)
+        for left in lefts:
+            b.box(PSD, left - 0.18, min(edge, extent) - 0.3, left + 2.52, max(edge, extent) + 0.3)
+
+    # gate lines between column pairs, stopping above the far junctions
+    lowest = edge - facing * ((rows - 1) * (finger + gap) - gap / 2)
     top_y = edge + facing * 0.9
-    b.box(METAL[1], middle - 0.13, min(lowest, top_y) - 0.13, middle + 0.13, max(lowest, top_y) + 0.13)
-    b.drop(gate, middle, top_y, 1)
-    b.drop(start, x0 + 0.66, edge + facing * gap / 2, 1)
-    b.drop(end, column_b + 1.68, edge + facing * gap / 2, 1)
-    return column_b + 2.34
+    for middle in middles:
+        b.box(METAL[1], middle - 0.13, min(lowest, top_y) - 0.13, middle + 0.13, max(lowest, top_y) + 0.13)
+        b.drop(gate, middle, top_y, 1)
+    b.drop(start, lefts[0] + 0.66, near_end, 1)
+    b.drop(end, lefts[-1] + 1.68, near_end, 1)
+    return lefts[-1] + 2.34
 
 
 def unit_array(b, x0, y0):
@@ -586,8 +602,8 @@ def draw_bank():
     b = Bank()
     edge_low = -1.8
     edge_high = CHANNEL_TOP + 1.6
-    n_height = 8 * (um(BANK_NSTACK[1]) / BANK_NSTACK[2] + 0.8)
-    p_height = 8 * (um(BANK_PSTACK[1]) / BANK_PSTACK[2] + 0.8)
+    n_height = 4 * (um(BANK_NSTACK[1]) / BANK_NSTACK[2] + 0.8)
+    p_height = 4 * (um(BANK_PSTACK[1]) / BANK_PSTACK[2] + 0.8)
     low = edge_low - 0.5 - n_height - 1.0
 
     # kit gates, west end of the lower half
