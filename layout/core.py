@@ -121,14 +121,17 @@ COLUMN = 5.4
 LEFT = 0.3
 RIGHT = 3.54
 N_EDGE = 5.4        # top of every NMOS active, gates contacted above it
-P_EDGE = 9.6        # bottom of every PMOS active, gates contacted below it
+P_EDGE = 10.8       # bottom of every PMOS active, gates contacted below it
 VSS_RAIL = (0.0, 0.8)
-VDD_RAIL = (16.2, 17.0)
-TRUNK = {"vbn": 6.35, "rsw": 6.95, "rswb": 8.15, "vbp": 8.75}
-HOP = 7.55
+VDD_RAIL = (17.4, 18.2)
+# A supply line sits between each bias trunk and its switch trunk. Side by side over the
+# row they coupled 23 fF, and clear moves rsw and rswb in every high-range slot.
+TRUNK = {"rsw": 6.35, "vbn": 7.55, "vbp": 8.75, "rswb": 9.95}
+SHIELD = {"vss": 6.95, "vdd": 9.35}
+HOP = 8.15
 NWELL_BOTTOM = 7.5
-NWELL_TOP = 17.3
-ROW_TOP = 17.3
+NWELL_TOP = 18.5
+ROW_TOP = 18.5
 
 LEFT_STACK = 2.35
 IN_CONTACT = RIGHT - 0.37
@@ -270,24 +273,33 @@ def draw_line():
     d.wire(4, 0.0, TRUNK["vbp"], 26 * COLUMN, TRUNK["vbp"], 0.3)
     d.wire(4, LEFT_STACK, TRUNK["rsw"], inv_a[0], TRUNK["rsw"], 0.3)
     d.wire(4, LEFT_STACK, TRUNK["rswb"], inv_y[0], TRUNK["rswb"], 0.3)
+    # shields, tied to their rails at the west end
+    for net, y in SHIELD.items():
+        d.wire(4, -0.1, y, 26 * COLUMN, y, 0.3)
+        rail = VSS_RAIL if net == "vss" else VDD_RAIL
+        rail_y = (rail[0] + rail[1]) / 2
+        d.stack(-0.1, rail_y, 1, 3)
+        d.wire(3, -0.1, rail_y, -0.1, y, 0.2)
+        d.stack(-0.1, y, 3, 4)
     d.label(4, "vbn", 0.0, TRUNK["vbn"])
     d.label(4, "vbp", 0.0, TRUNK["vbp"])
     d.box(METAL[1], 0.0, VSS_RAIL[0], gates + 0.2, VSS_RAIL[1])
     d.box(METAL[1], 0.0, VDD_RAIL[0], end, VDD_RAIL[1])
     d.label(1, "vss", 0.4, 0.4)
-    d.label(1, "vdd", 0.4, 16.6)
+    vdd_mid = (VDD_RAIL[0] + VDD_RAIL[1]) / 2
+    d.label(1, "vdd", 0.4, vdd_mid)
     tap_end = 26 * COLUMN
     d.box(ACTIV, 0.2, 0.2, tap_end, 0.6)
     d.box(PSD, 0.1, 0.1, tap_end + 0.1, 0.7)
-    d.box(ACTIV, 0.2, 16.4, end - 0.2, 16.8)
+    d.box(ACTIV, 0.2, vdd_mid - 0.2, end - 0.2, vdd_mid + 0.2)
     d.box(NWELL, -0.2, NWELL_BOTTOM, end + 0.1, NWELL_TOP)
     x = 0.4
     while x < tap_end - 0.3:
         d.contact(x, 0.4)
-        d.contact(x, 16.6)
+        d.contact(x, vdd_mid)
         x += 0.5
     while x < end - 0.4:
-        d.contact(x, 16.6)
+        d.contact(x, vdd_mid)
         x += 0.5
     return d
 
@@ -300,9 +312,9 @@ def draw_line():
 # keeps Metal3 free apart from its own drops. NMOS blocks sit below the channel, PMOS
 # blocks above it in one well.
 
-# vbn and vbp sit four tracks apart, as the line's trunks do, so the cells abut
+# vbn and vbp sit two tracks apart, as the line's trunks do, so the cells abut
 TRACKS = ["vss", "vdd", "iref", "dref", "vref", "dcopy", "dbank", "vpb", "ubase",
-          "unit0", "unit1", "unit2", "unit3", "dn", "vbn", "dc", "dp", "en", "vbp",
+          "unit0", "unit1", "unit2", "unit3", "dn", "vbn", "dc", "vbp", "dp", "en",
           "enb", "pdb", "bias_enb", "selb0", "selb1", "selb2", "selb3",
           "pd", "bias_en", "code0", "code1", "code2", "code3"]
 TRACK_PITCH = 0.6
