@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq layout test blocks sim change plots signoff ci clean
+.PHONY: all build seq layout layout_png test blocks sim change plots signoff ci clean
 
 all: build
 
@@ -25,6 +25,12 @@ layout: build/layout/pp_line.gds build/layout/pp_bank.gds
 
 build/layout/pp_line.gds build/layout/pp_bank.gds &: layout/core.py
 	klayout -zz -r layout/core.py
+
+# picture of the drawn core for the docs, bank on the left
+PYTHON_EXE ?= python3
+layout_png: build/layout/pp_line.gds build/layout/pp_bank.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py build/layout/pp_bank.gds build/layout/pp_line.gds --gap 0 \
+		-o doc/core_layout.png --width 1800 --height 800
 
 test:
 	$(PYTHON) -m pytest -q tests
