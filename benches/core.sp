@@ -5,9 +5,9 @@
 .include analog/pp_driver.sp
 .include benches/bench_io.sp
 
-* reltol 1e-3 rather than the 1e-4 of the burst benches: it moved single cell delays by
-* at most 0.6 ps and costs 13 s a code instead of 19 s on the extracted core, against
-* code steps of at least 1.1 ps.
+* reltol 1e-3 rather than the 1e-4 of the burst benches: on the extracted core it moved
+* single cell delays by at most 0.6 ps (less in the mean of 24) and costs 13 s a code
+* instead of 19 s. The smallest code step at typ is 0.8 ps (range 1, code 14 to 15).
 .option method=gear reltol=1e-3
 
 * inputs, launch through a kit buffer as in the whole circuit
