@@ -19,13 +19,15 @@ XMe mid far head vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u p
 
 * stack footer and header, closed only around the launch
 .subckt pp_footer foot on vss
-* three stack widths, so a conducting stack loses little here. Twice as wide gained 2.5%.
-XMf foot on vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+* nine stack widths, because a stack needs its gates within about 0.2 V of the rail for
+* full current and every 10 mV lost here costs it more. Three times the old 48u raised
+* the swing at slow_cold by 6% with the five-stage tapers.
+XMf foot on vss vss sg13_lv_nmos w=144u l=0.13u ng=16 as=30.06p ad=27.36p ps=168.7u pd=150.1u
 .ends pp_footer
 
 .subckt pp_header head onb vdd
-* three stack widths, as the footer
-XMh head onb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u
+* nine stack widths, as the footer
+XMh head onb vdd vdd sg13_lv_pmos w=360u l=0.13u ng=32 as=71.78p ad=68.4p ps=395.3u pd=372.2u
 .ends pp_header
 
 * fire to the footer (on) and header (onb)
