@@ -30,6 +30,18 @@ XMf foot on vss vss sg13_lv_nmos w=144u l=0.13u ng=16 as=30.06p ad=27.36p ps=168
 XMh head onb vdd vdd sg13_lv_pmos w=360u l=0.13u ng=32 as=71.78p ad=68.4p ps=395.3u pd=372.2u
 .ends pp_header
 
+* footer and header rails pulled towards the node while fire is low
+* On the return edge neighbouring stacks conduct together for a moment and join the
+* node to the floating rails, and rails left at vss and vdd put 16 mV (typ) and 28 mV
+* (fast_hot) on ant. Both devices are weak and long, so the charge that the rails bring
+* at c3 reaches ant as a step of 2 to 4 mV. A 3u PMOS pulled the head down further but
+* made that step 5.6 mV at typ.
+.subckt pp_rail_tie node foot head on onb vdd vss
+XMtn foot onb node vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* five times the NMOS width, since the head rail carries the header and every PMOS far device
+XMtp head on node vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+.ends pp_rail_tie
+
 * fire to the footer (on) and header (onb)
 .subckt pp_fire_buf fire on onb vdd vss
 * about 3 fF on fire
@@ -71,6 +83,7 @@ XMd vdd g vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=4
 Xfire fire on onb vdd vss pp_fire_buf
 Xfoot foot on vss pp_footer
 Xhead head onb vdd pp_header
+Xtie node foot head on onb vdd vss pp_rail_tie
 
 * windows, even ones pull down
 * A node-side device left on while its partner is off loads the node, and with every
