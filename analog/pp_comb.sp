@@ -2,8 +2,8 @@
 
 * pull-down window, near gate on the device next to the node
 .subckt pp_stack_n node near far foot vss
-* 16u with eight fingers, because 20u/50u stacks raised the swing at slow_cold by only
-* 1.5% (86 to 87 mV at 8.4 GHz) for 11% more driver and stack energy
+* 16u with eight fingers. 20u/50u stacks with last taper stages 1.25 times wider raised
+* the swing at slow_cold from 86 to 93 mV but took the power at typ to 20.0 uW.
 XMs node near mid vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 * same as the node-side device, so one window's current is set by both
 XMe mid far foot vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
@@ -19,9 +19,8 @@ XMe mid far head vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u p
 
 * stack footer and header, closed only around the launch
 .subckt pp_footer foot on vss
-* nine stack widths, because a stack needs its gates within about 0.2 V of the rail for
-* full current and every 10 mV lost here costs it more. Three times the old 48u raised
-* the swing at slow_cold by 6% with the five-stage tapers.
+* nine stack widths. At 48u the foot rose 25 mV under a conducting stack at slow_cold,
+* and three times that width raised the swing there by 6% for 0.75 pJ a slot.
 XMf foot on vss vss sg13_lv_nmos w=144u l=0.13u ng=16 as=30.06p ad=27.36p ps=168.7u pd=150.1u
 .ends pp_footer
 
@@ -35,7 +34,8 @@ XMh head onb vdd vdd sg13_lv_pmos w=360u l=0.13u ng=32 as=71.78p ad=68.4p ps=395
 * node to the floating rails, and rails left at vss and vdd put 16 mV (typ) and 28 mV
 * (fast_hot) on ant. Both devices are weak and long, so the charge that the rails bring
 * at c3 reaches ant as a step of 2 to 4 mV. A 3u PMOS pulled the head down further but
-* made that step 5.6 mV at typ.
+* made that step 5.6 mV at typ. The ties are also on in pd, where the header and footer
+* then hold the full rail and leak 177 nA more at fast_hot.
 .subckt pp_rail_tie node foot head on onb vdd vss
 XMtn foot onb node vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * five times the NMOS width, since the head rail carries the header and every PMOS far device

@@ -3,8 +3,10 @@
 * Tap that rises on the launch edge, so its stack gate falls
 * Every stage is skewed for its forward edge. The return device of each stage sits
 * behind a header or footer that is off in pd, which cuts the idle leakage path.
-* Five stages rather than three, because with three the middle nodes moved in 52 to
-* 65 ps (20 to 80%, slow_cold) and the gates could not get below 27 ps.
+* Five stages rather than three. With three, the inner nodes took 52 to 65 ps (20 to 80%,
+* slow_cold) and the gates 27 to 31 ps, and a stack needs its gates within about 0.2 V
+* of the rail for full current. Five bring the gates to 19 to 23 ps and the swing at
+* slow_cold from 69 to 82 mV, for 1.3 pJ a slot.
 .subckt pp_taper_rise in out pd pdb vdd vss
 * first stage, its ratio trims the window balance
 * One trim for both ranges and all corners. 1.35/0.18 splits the node walk between the
