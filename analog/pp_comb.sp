@@ -2,8 +2,8 @@
 
 * pull-down window, near gate on the device next to the node
 .subckt pp_stack_n node near far foot vss
-* 16u with eight fingers, because 20u/50u stacks raised the swing at slow_cold by only
-* 1.5% (86 to 87 mV at 8.4 GHz) for 11% more driver and stack energy
+* 16u with eight fingers. 20u/50u stacks with last taper stages 1.25 times wider raised
+* the swing at slow_cold from 86 to 93 mV but took the power at typ to 20.0 uW.
 XMs node near mid vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 * same as the node-side device, so one window's current is set by both
 XMe mid far foot vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
@@ -19,14 +19,28 @@ XMe mid far head vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u p
 
 * stack footer and header, closed only around the launch
 .subckt pp_footer foot on vss
-* three stack widths, so a conducting stack loses little here. Twice as wide gained 2.5%.
-XMf foot on vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+* nine stack widths. At 48u the foot rose 25 mV under a conducting stack at slow_cold,
+* and three times that width raised the swing there by 6% for 0.75 pJ a slot.
+XMf foot on vss vss sg13_lv_nmos w=144u l=0.13u ng=16 as=30.06p ad=27.36p ps=168.7u pd=150.1u
 .ends pp_footer
 
 .subckt pp_header head onb vdd
-* three stack widths, as the footer
-XMh head onb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u
+* nine stack widths, as the footer
+XMh head onb vdd vdd sg13_lv_pmos w=360u l=0.13u ng=32 as=71.78p ad=68.4p ps=395.3u pd=372.2u
 .ends pp_header
+
+* footer and header rails pulled towards the node while fire is low
+* On the return edge neighbouring stacks conduct together for a moment and join the
+* node to the floating rails, and rails left at vss and vdd put 16 mV (typ) and 28 mV
+* (fast_hot) on ant. Both devices are weak and long, so the charge that the rails bring
+* at c3 reaches ant as a step of 2 to 4 mV. A 3u PMOS pulled the head down further but
+* made that step 5.6 mV at typ. The ties are also on in pd, where the header and footer
+* then hold the full rail and leak 177 nA more at fast_hot.
+.subckt pp_rail_tie node foot head on onb vdd vss
+XMtn foot onb node vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* five times the NMOS width, since the head rail carries the header and every PMOS far device
+XMtp head on node vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+.ends pp_rail_tie
 
 * fire to the footer (on) and header (onb)
 .subckt pp_fire_buf fire on onb vdd vss
@@ -69,6 +83,7 @@ XMd vdd g vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=4
 Xfire fire on onb vdd vss pp_fire_buf
 Xfoot foot on vss pp_footer
 Xhead head onb vdd pp_header
+Xtie node foot head on onb vdd vss pp_rail_tie
 
 * windows, even ones pull down
 * A node-side device left on while its partner is off loads the node, and with every
