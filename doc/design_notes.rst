@@ -509,3 +509,30 @@ CPU a time point for some 800 PSP devices. With trtol = 1 the step limit can be
 code 8 (high range, typ) reads the same fc within 0.04% and the same 12 cycles as at
 a 10 ps limit. A 50 ps limit at the default trtol lost the first cycle, so the limit
 is kept in every burst deck.
+
+Drawn core and its first extraction
+-----------------------------------
+
+``layout/core.py`` draws ``pp_line`` (147.5 x 18.5 um, 26 columns at a 5.4 um pitch) and
+``pp_bank`` (104.3 x 85.0 um, a common-centroid unit array with dummies around it).
+``signoff run signoff/core.toml`` passed DRC, LVS and core_monotonic (0 reversals at
+typ, slow_cold and fast_hot) and caught both planted faults, before the last change to
+the bank's track order.
+
+The first ``signoff run signoff/putpulse.toml`` on the extraction (line and bank
+extracted, the rest schematic) met tuning_gap (250 to 255 MHz), tuning_monotonic,
+bandwidth, power (18.28 uW at typ), powerdown (0.781 uA at fast_hot), fc_sigma (0.79%
+and 0.74%), function and zero_bit. Swing read 87.2 mV at slow_cold. bias_startup
+failed at 2.47% (slow_cold) and 1.33% (fast_hot), against 0.32% and 0.54% on the
+schematic. In the held slot vbn sat 3.5 mV low and vbp 7.7 mV high at the launch. The
+extracted bank showed why: its track channel ran the copy stack's drain ``dc`` between
+the vbn and vbp tracks (10.7 and 9.7 fF), and ``dn`` beside vbn (10.5 fF). Those drains
+collapse while the bias is off and jump back at c0, and the 16-high diode stacks settle
+too slowly to take the kick out in the 32 ns before the launch. vbn and vbp now run
+between the code tracks, which hold still between slots, and the largest coupling left
+on either is 1.9 fF. DRC and LVS pass on the new order. No slots run had confirmed the
+row on it when these notes were written.
+
+The extraction also slows the high range by 4 to 5%, because each tap carries about
+5 fF of wire (2.5 fF estimated) and each range plate about 3 fF (0.3 fF estimated). The
+top code at slow_cold fell from 8.24 GHz (schematic) to 7.745 GHz.

@@ -312,11 +312,14 @@ def draw_line():
 # keeps Metal3 free apart from its own drops. NMOS blocks sit below the channel, PMOS
 # blocks above it in one well.
 
-# vbn and vbp sit two tracks apart, as the line's trunks do, so the cells abut
+# vbn and vbp sit two tracks apart, as the line's trunks do, so the cells abut. Their
+# neighbours are the code tracks, which hold still between slots. With dc between them
+# and dn and dp beside them, the diode drains coupled 10 fF each into vbn and vbp and
+# kicked them at every bias_en edge, and a held-bias slot ran 2.5% slow at slow_cold.
 TRACKS = ["vss", "vdd", "iref", "dref", "vref", "dcopy", "dbank", "vpb", "ubase",
-          "unit0", "unit1", "unit2", "unit3", "dn", "vbn", "dc", "vbp", "dp", "en",
+          "unit0", "unit1", "unit2", "unit3", "dn", "dc", "dp", "en",
           "enb", "pdb", "bias_enb", "selb0", "selb1", "selb2", "selb3",
-          "pd", "bias_en", "code0", "code1", "code2", "code3"]
+          "pd", "bias_en", "code0", "code1", "vbn", "code2", "vbp", "code3"]
 TRACK_PITCH = 0.6
 CHANNEL_TOP = 0.3 + TRACK_PITCH * len(TRACKS)
 WEST_PORTS = ["vss", "vdd", "iref", "pd", "bias_en", "code0", "code1", "code2", "code3"]
