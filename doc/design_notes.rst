@@ -536,3 +536,36 @@ row on it when these notes were written.
 The extraction also slows the high range by 4 to 5%, because each tap carries about
 5 fF of wire (2.5 fF estimated) and each range plate about 3 fF (0.3 fF estimated). The
 top code at slow_cold fell from 8.24 GHz (schematic) to 7.745 GHz.
+
+Swing at slow_cold, three attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow_cold a stack reaches full current only while both gates are within about 0.2 V
+of their rail, so in a 61 ps window the pull-down carries more than 1 mA for only
+about 25 ps (scratch probe of the footer current, range 1 code 12). The gate edges set
+the swing, and wider stacks mostly add node capacitance and gate load.
+
+=======  ================================================  ==============================  ===========  ==========
+attempt  change                                            swing at slow_cold              power, typ   kept
+=======  ================================================  ==============================  ===========  ==========
+start    three-stage tapers, footer 48u, header 120u       68.3 mV (sweep, schematic)      15.72 uW     
+1        five-stage tapers, first stage unchanged          82.3 mV (scratch burst)         16.98 uW     yes
+2        footer 144u, header 360u                          86.0 mV (sweep, schematic)      17.72 uW     yes
+3        stacks 20u/50u, last taper stages 1.25 times      92.6 mV (scratch burst)         20.00 uW     no
+=======  ================================================  ==============================  ===========  ==========
+
+Attempt 1 brought the stack gate edges at slow_cold from 31/27 ps to 23/19 ps (rise and
+fall, ``blocks``). Attempt 3 reached the power limit, and a 1.5 times version gave
+100.5 mV at about 20.6 uW. From 86 mV the 100 mV row needs about 4 pJ more a slot, with
+about 2 pJ left under 20 uW, so the row stays open. On the extracted line the highest
+code in band moves down to 7.745 GHz and the sweep reads 87.2 mV.
+
+Return edge
+~~~~~~~~~~~
+
+The tapers return far more slowly than the line, so neighbouring stacks conduct together
+for a moment and join the floating node to the head and foot rails. ``pp_rail_tie``
+(NMOS 0.3u/0.5u, PMOS 1.5u/0.5u) pulls both rails towards the node while fire is low.
+return_vpp_mv went from 7.6, 14.3 and 25.0 mV to 3.2, 5.6 and 8.4 mV at slow_cold, typ
+and fast_hot (slots, extracted line and bank). The ties stay on in pd and add about
+177 nA there at fast_hot.
