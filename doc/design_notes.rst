@@ -524,14 +524,13 @@ extracted, the rest schematic) met tuning_gap (250 to 255 MHz), tuning_monotonic
 bandwidth, power (18.28 uW at typ), powerdown (0.781 uA at fast_hot), fc_sigma (0.79%
 and 0.74%), function and zero_bit. Swing read 87.2 mV at slow_cold. bias_startup
 failed at 2.47% (slow_cold) and 1.33% (fast_hot), against 0.32% and 0.54% on the
-schematic. In the held slot vbn sat 3.5 mV low and vbp 7.7 mV high at the launch. The
-extracted bank showed why: its track channel ran the copy stack's drain ``dc`` between
-the vbn and vbp tracks (10.7 and 9.7 fF), and ``dn`` beside vbn (10.5 fF). Those drains
-collapse while the bias is off and jump back at c0, and the 16-high diode stacks settle
-too slowly to take the kick out in the 32 ns before the launch. vbn and vbp now run
-between the code tracks, which hold still between slots, and the largest coupling left
-on either is 1.9 fF. DRC and LVS pass on the new order. No slots run had confirmed the
-row on it when these notes were written.
+schematic. In the held slot vbn sat 3.5 mV low and vbp 7.7 mV high at the launch at
+slow_cold. The extracted bank's track channel ran the copy stack's drain ``dc`` between
+the vbn and vbp tracks (10.7 and 9.7 fF) and ``dn`` beside vbn (10.5 fF), so vbn and vbp
+were moved between the code tracks, which hold still between slots (at most 1.9 fF left,
+DRC and LVS pass). That was not the cause. ``slots`` on the new order gave 2.469% at
+slow_cold and 1.321% at fast_hot, with the same held vbn and vbp, so the row is still
+missed on the extraction and its cause is open.
 
 The extraction also slows the high range by 4 to 5%, because each tap carries about
 5 fF of wire (2.5 fF estimated) and each range plate about 3 fF (0.3 fF estimated). The
