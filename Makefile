@@ -53,7 +53,8 @@ CROSSINGS = ss_hv_wcs ff_lv_bcs ss_lv_bcs ff_hv_wcs
 CROSS_BENCHES = slots blocks mirror
 CROSS_LOGS = $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)/$(c).log))
 CROSS_INPUTS = $(CROSS_CONFIG) signoff/putpulse.toml signoff/putpulse.limits.toml $(wildcard analog/*.sp) \
-	benches/bench_io.sp benches/burst_tb.sp benches/top_tb.sp tools/burst.py tools/blocks.py build/seq/pp_seq.sp
+	benches/bench_io.sp benches/burst_tb.sp benches/top_tb.sp tools/burst.py tools/blocks.py build/seq/pp_seq.sp \
+	build/layout/pp_line.gds build/layout/pp_bank.gds
 
 crossings: build
 	$(MAKE) -j2 crossing-runs
