@@ -9,14 +9,15 @@
 
 * Matching at typ, code 8 (sigma of the current, gm/I from the operating point):
 *   reference pair, 16u x 8u each: 3.9 mV um x sqrt(2/128 um2) = 0.49 mV, x 10.5/V = 0.51%
-*   bank diode 16.3u x 2u against 24 units of 1u x 2u: 2.2 x sqrt(1/32.6 + 1/48) = 0.50 mV,
-*   x 10.7/V = 0.53%
+*   bank diode 16.3u x 1u against 24 units of 1u x 1u: 2.2 x sqrt(1/16.3 + 1/24) = 0.71 mV,
+*   x 10.7/V (gm/I as measured at 2u long, not measured again at 1u) = 0.76%
 *   vbn stack, 16 x 16u x 0.13u = 33 um2: 0.68 mV, x 10.5/V at the starver = 0.71%
 *   copy stack, the same area: 0.68 mV, x 13/V = 0.88%, PMOS side only
 *   vbp stack, 16 x 24u x 0.13u = 50 um2: 0.31 mV, x 8.9/V = 0.28%, PMOS side only
-* The common part (1.0%) moves fc by 0.54 of its size at code 8 (k/I over the cell delay),
-* 0.55%, and the PMOS side (0.9%) moves half the period, 0.25%. Each cell's starver (2.7 mV
-* NMOS, 1.25 mV PMOS) averages over 24 cells to 0.23%. About 0.7% of fc in all.
+* The common part (1.2%) moves fc by 0.54 of its size at code 8 (k/I over the cell delay),
+* 0.63%, and the PMOS side (0.9%) moves half the period, 0.25%. Each cell's starver (2.7 mV
+* NMOS, 1.25 mV PMOS) averages over 24 cells to 0.23%. About 0.7% of fc in all, against
+* the 3% row, so the bank's units are short for speed rather than long for matching.
 .subckt pp_bank iref code0 code1 code2 code3 bias_en pd vbn vbp vdd vss
 
 * enables
@@ -38,17 +39,21 @@ XMrefp dref enb vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * full copy into the bank diode; the bank diode sets the unit, 0.6 uA at slow_cold
 XMcopy dcopy vref vss vss sg13_lv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XMcopysw dbank en dcopy vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbank dbank vpb vdd vdd sg13_lv_pmos w=16.3u l=2u ng=4 as=4.3195p ad=3.097p ps=26.57u pd=17.82u
+XMbank dbank vpb vdd vdd sg13_lv_pmos w=16.3u l=1u ng=4 as=4.3195p ad=3.097p ps=26.57u pd=17.82u
 XMbankn dbank en vpb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMbankp dbank enb vpb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* units of 1u x 2u: a base of 16 units, then 1, 2, 4 and 8
-* Small units keep vpb near 0.7 pF, so a held-bias slot settles within 32 ns.
-XMbase ubase vpb vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMunit0 unit0 vpb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMunit1 unit1 vpb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMunit2 unit2 vpb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMunit3 unit3 vpb vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* units of 1u x 1u: a base of 16 units, then 1, 2, 4 and 8
+* Units 1u long keep vpb near 0.45 pF with its wire. Each idle lets the bank diode's drain and
+* the units' drains float to vdd, and at c0 their charge kicks vpb. At 2u long the vpb
+* loop took too long to recover in the 32 ns before launch once the drawn drains carried
+* their wire (held-bias slot 2.5% slow at slow_cold, extracted); at 1u vpb is back within
+* 0.1 mV at the launch (doc/design_notes.rst).
+XMbase ubase vpb vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMunit0 unit0 vpb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMunit1 unit1 vpb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMunit2 unit2 vpb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMunit3 unit3 vpb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * steering into the vbn diode; an unselected unit is cut and draws nothing
 XMbasesw dn enb ubase vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

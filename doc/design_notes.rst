@@ -530,7 +530,7 @@ the vbn and vbp tracks (10.7 and 9.7 fF) and ``dn`` beside vbn (10.5 fF), so vbn
 were moved between the code tracks, which hold still between slots (at most 1.9 fF left,
 DRC and LVS pass). That was not the cause. ``slots`` on the new order gave 2.469% at
 slow_cold and 1.321% at fast_hot, with the same held vbn and vbp, so the row is still
-missed on the extraction and its cause is open.
+missed on the extraction, and the next section finds the cause.
 
 The extraction also slows the high range by 4 to 5%, because each tap carries about
 5 fF of wire (2.5 fF estimated) and each range plate about 3 fF (0.3 fF estimated). The
@@ -568,3 +568,48 @@ for a moment and join the floating node to the head and foot rails. ``pp_rail_ti
 return_vpp_mv went from 7.6, 14.3 and 25.0 mV to 3.2, 5.6 and 8.4 mV at slow_cold, typ
 and fast_hot (slots, extracted line and bank). The ties stay on in pd and add about
 177 nA there at fast_hot.
+
+Held-bias slot on the extracted bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch copy of ``slots`` at slow_cold saved the bank's inner nodes (``vpb``, ``vref``,
+``dn``, ``dp``, ``dc``, ``dbank``, ``dref``). At each c3 the held gates step by about
+40 mV within 5 ns (vbn 0.641 to 0.600 V, vbp 0.395 to 0.434 V, vpb 0.520 to 0.565 V,
+vref 0.396 to 0.345 V) and then hold flat for the whole idle, on the schematic and the
+extraction alike. The step is the diodes' channel charge: the drains collapse to a rail
+once the current stops, and the gate node gives up the charge. The next c0 returns most
+of it, and the loops must settle the rest in the 32 ns before launch, which the
+specification fixes (launch two cycles after the bias).
+
+To find what the extraction adds, a scratch deck ran the same sequence with the first
+slot a zero bit and stopped at the held launch (``slots`` printed circuit, extracted
+line and bank, slow_cold); it reproduces the slots figures within 0.03 mV. Each row
+below edits the extracted bank netlist of that deck and prints the held launch against
+the first launch, which sits on a bias settled since pd:
+
+=====================================================  ========  ========  ========
+scratch deck (extracted line and bank, slow_cold)      vbn, mV   vbp, mV   vpb, mV
+=====================================================  ========  ========  ========
+schematic bank and line                                -0.49     +0.79     +0.45
+extracted, as drawn                                    -3.50     +7.76     +1.56
+extracted, bank's wire capacitors removed              -0.56     +0.89     +0.47
+extracted, line's wire capacitors removed              -3.32     +7.35     +1.56
+caps of vpb, dbank and dcopy removed                   -1.39     +2.18     +0.95
+caps of the unit drains removed                        -1.46     +2.89     +1.03
+caps of dn removed                                     -3.62     +7.62     +1.68
+caps of the held nodes' couplings moved to vdd         -3.83     +8.34     +1.67
+diode-connecting switches 4 times wider                -4.38     +8.29     +2.83
+ideal enables, current on 8 ns before the diodes       -4.92     +9.87     +2.02
+copy and bank diode twice as wide                      -0.95     +2.51     +0.78
+copy and bank diode three times as wide                -0.62     +1.16     +0.72
+units and bank diode 1u long in place of 2u            -0.10     +2.51     -0.11
+=====================================================  ========  ========  ========
+
+So the cause is the charge that the floating drains of the bank diode and the units
+(dbank 81 fF, ubase 66 fF, unit3 72 fF, much of it coupling between them) carry to vdd
+in idle and bring back at c0, which the vpb loop takes longer than 32 ns to remove.
+Switch resistance and sequencing do not help, and shields only turn coupling into
+capacitance to vdd. A wider copy costs about 0.6 pJ a slot for each extra 10 uA, so the
+units and the bank diode are now 1u long: vpb's gate shrinks by half and, by hand, the
+loop is about twice as fast, at no power. The units' mismatch grows by 1.4 times (0.76% of
+current by hand, against a 3% fc_sigma row).

@@ -280,3 +280,75 @@ more by hand (DR14 to DR27).
      - minor
      - ss with bcs caps and ff with wcs caps join the crossings.
      - pending (``crossings``)
+
+Third review: the drawn core
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - DR28
+     - A falling cell's range switch was an NMOS to vss, so its floating plate was
+       pulled below vss on every falling edge and clamped by the junction, which
+       raised the largest bin below 2 GHz to -3.2 dB of the carrier in the high
+       range at fast_hot.
+     - serious
+     - The falling cells' switch is a PMOS to vdd, driven by the inverse of the
+       range signal, so no plate leaves the rails.
+     - ``lump_max_db`` of the sweep at fast_hot (from -3.2 dB to about -11 dB).
+   * - DR29
+     - In the drawn line the vbn and vbp trunks ran beside the range-switch trunks
+       (23 fF), which ``clear`` moves in every high-range slot.
+     - serious
+     - A vss line and a vdd line sit between each bias trunk and its switch trunk.
+     - ``signoff run signoff/core.toml`` (pex) and bias_startup in the slots bench on
+       the extraction.
+   * - DR30
+     - In the drawn bank the diode drains ``dc`` and ``dn`` ran beside the vbn and vbp
+       tracks (about 10 fF each).
+     - minor
+     - vbn and vbp run between the code tracks. It did not change the held-bias slot
+       (2.469% and 1.321%, slots at slow_cold and fast_hot), so it was not the cause.
+     - The slots bench on the extraction.
+   * - DR31
+     - On the extraction the held-bias slot ran 2.47% slow at slow_cold and 1.33% at
+       fast_hot: the drawn drains of the bank diode and the units carry 66 to 81 fF,
+       float to vdd in idle, and kick vpb at c0 harder than its loop recovers in the
+       32 ns before launch.
+     - serious
+     - The units and the bank diode are 1u long in place of 2u, which halves vpb's
+       gate and speeds its loop at no power. Wider switches, earlier current and
+       shields were tried in a scratch deck and made it worse.
+     - bias_startup (slots) at the three corners on the extraction; the scratch deck
+       table in ``doc/design_notes.rst``.
+   * - DR32
+     - At ss with 1.32 V and wcs caps the two ranges leave a 410 MHz hole in the band
+       (crossings, schematic, before the drawn core).
+     - serious
+     - None yet: the crossings have not been run on the extraction.
+     - pending (``crossings``).
+   * - DR33
+     - Slow taper returns let neighbouring stacks conduct together and join the
+       floating node to the head and foot rails, which put 7.6 to 25 mV on ant at the
+       return edge.
+     - minor
+     - ``pp_rail_tie`` pulls foot and head to the node while fire is low. It stays on
+       in pd and costs about 177 nA there at fast_hot, because ``pp_comb`` has no pd
+       pin.
+     - ``return_vpp_mv`` of the slots bench (pending as ``return_edge``) and the pd
+       row at fast_hot.
+   * - DR34
+     - A CI run reported that the planted ``bank_select_crossed`` turned no item of
+       core_monotonic from pass to fail, while the same fault run alone on a clean
+       clone caught it with 2 reversals at each corner. The CI run's fault folder was
+       not kept, so the cause was not found.
+     - minor
+     - The fault's build remakes the GDS unconditionally (``make -B layout``), so the
+       copy cannot simulate a drawing older than its patched script.
+     - The faults check of ``signoff run signoff/core.toml`` in CI.

@@ -14,7 +14,7 @@ LINE = {
 }
 RANGE_CAP = "2.77u"
 
-BANK_UNIT = ("pmos", "1u", "2u")
+BANK_UNIT = ("pmos", "1u", "1u")
 BANK_REF = ("nmos", "16u", "8u", 4)
 BANK_NSTACK = ("nmos", "16u", 4)
 BANK_PSTACK = ("pmos", "24u", 4)
@@ -313,9 +313,8 @@ def draw_line():
 # blocks above it in one well.
 
 # vbn and vbp sit two tracks apart, as the line's trunks do, so the cells abut. Their
-# neighbours are the code tracks, which hold still between slots. With dc between them
-# and dn and dp beside them, the diode drains coupled 10 fF each into vbn and vbp and
-# kicked them at every bias_en edge, and a held-bias slot ran 2.5% slow at slow_cold.
+# neighbours are the code tracks, which hold still between slots, rather than the diode
+# drains, which swing rail to rail at every bias_en edge (10 fF each beside them before).
 TRACKS = ["vss", "vdd", "iref", "dref", "vref", "dcopy", "dbank", "vpb", "ubase",
           "unit0", "unit1", "unit2", "unit3", "dn", "dc", "dp", "en",
           "enb", "pdb", "bias_enb", "selb0", "selb1", "selb2", "selb3",
