@@ -613,3 +613,8 @@ capacitance to vdd. A wider copy costs about 0.6 pJ a slot for each extra 10 uA,
 units and the bank diode are now 1u long: vpb's gate shrinks by half and, by hand, the
 loop is about twice as fast, at no power. The units' mismatch grows by 1.4 times (0.76% of
 current by hand, against a 3% fc_sigma row).
+
+``slots`` on the drawn bank with 1u units (line and bank extracted) then gave 0.249% at
+slow_cold and 0.911% at fast_hot, against 2.469% and 1.321% before. At fast_hot the held
+burst runs fast rather than slow (vbn 1.1 mV high and vbp 2.9 mV low at the launch), so
+that corner now sets the margin, at about a tenth of the row.

@@ -6,7 +6,7 @@ each 1 MHz slot, and tunes from 6.5 to 8.0 GHz (UWB channels 7 and 11) at no mor
 than 20 pJ a pulse.
 
 A launch edge runs down a line of 24 current-starved inverters, each skewed for the
-edge its own output takes. Every tap drives one skewed three-stage taper, and every
+edge its own output takes. Every tap drives one skewed five-stage taper, and every
 pair of neighbouring tapers opens a two-transistor window stack on the output node:
 NMOS stacks pull it down for the 12 low half-cycles, PMOS stacks pull it up for the
 12 high ones. The carrier therefore forms only at the output node, and every tap,
@@ -15,6 +15,13 @@ couples the node into the antenna. A 4-bit PMOS steering bank sets the starving
 current (the code), and a range pin adds a MIM load to every cell. A small sequencer
 wakes a gated clock for each slot, biases the line, connects the stacks, launches,
 and cuts the stacks off again before the line returns.
+
+The line and the bank are drawn by `layout/core.py` (klayout.db and the kit's PCells):
+the line as a row of 26 identical columns with each range capacitor over its column,
+and the bank's PMOS units as a 7 x 7 common-centroid array inside a ring of dummies.
+Every row of the specification simulates their extraction, with the rest as schematic.
+
+![pp_bank (left) and pp_line (right), drawn by layout/core.py](doc/core_layout.png)
 
 ```
                     code[3:0]          range
@@ -104,9 +111,12 @@ pending list.
 
 | command | what it does |
 |---|---|
+| `make build` | synthesises the sequencer and draws pp_line and pp_bank (GDS under build/layout) |
 | `make sim` | the whole-circuit slots transient at typ, printing its figures |
 | `make blocks CORNER=typ` | line, tapers and combiner with the bias held on, at one corner |
 | `make change` | code and range changed between slots with no pd pulse, at typ |
+| `make crossings` | the shortest bench of each block at the four supply and cap crossings, once, into doc/crossings.rst |
+| `make layout_png` | doc/core_layout.png from the drawn GDS |
 | `bash .ci/run` | what CI runs: install, build, `make test`, then `signoff run` on each configuration |
 | `make test` | the unit tests of the burst and block measures, the band-plan model and the netlist converter (pytest) |
 
@@ -115,9 +125,11 @@ pending list.
 | folder | contents |
 |---|---|
 | analog/ | one block a file, hand-written SPICE, and the top level putpulse.sp |
+| layout/ | core.py, which draws pp_line and pp_bank |
 | rtl/ | pp_seq.sv, the slot sequencer |
 | benches/ | ngspice decks of the benches |
-| tools/ | burst.py and blocks.py (measures), band_plan.py (first-order band model), plots.py (doc plots), seq_synth.tcl and seq_spice.py (sequencer netlist) |
-| signoff/ | the locked limits copies, putpulse.toml and the pending list |
-| tests/ | unit tests |
-| doc/ | design review table, design notes, block bench results and plots |
+| tools/ | burst.py and blocks.py (measures), band_plan.py (first-order band model), crossings.py and plots.py (doc tables and plots), layout_png.py, seq_synth.tcl and seq_spice.py (sequencer netlist) |
+| signoff/ | the locked limits copies, putpulse.toml (whole circuit), core.toml (drawn line and bank) and the pending list |
+| crossings/ | the configuration of the crossing runs, outside CI |
+| tests/ | unit tests, and tests/faults/ with the planted faults |
+| doc/ | design review table, design notes, block bench and crossing results, and plots |
