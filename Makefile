@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq layout layout_png test blocks sim change crossings crossing-runs plots signoff ci clean
+.PHONY: all build seq layout layout_png test blocks blocks_doc sim change crossings crossing-runs plots signoff ci clean
 
 all: build
 
@@ -38,6 +38,14 @@ test:
 # line, tapers and combiner with the bias held on, at one corner
 blocks: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+# block bench at the three corners into doc/blocks.rst, once, outside CI
+blocks_doc: build
+	for corner in typ slow_cold fast_hot; do \
+		signoff sim $(CONFIG) blocks --corner $$corner --samples 0 -j 1 --out build/blocks_doc/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/blocks_doc.py typ=build/blocks_doc/typ slow_cold=build/blocks_doc/slow_cold \
+		fast_hot=build/blocks_doc/fast_hot -o doc/blocks.rst
 
 # whole circuit over its slots at typ, the main job
 sim: build
