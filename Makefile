@@ -84,9 +84,9 @@ build/crossings/%.log: $(CROSS_INPUTS) benches/$$(firstword $$(subst /, ,$$*)).s
 RUN = build/signoff/putpulse/spec
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) tools/plots.py slots $(RUN)/slots/typ -o doc/slots_typ.png --title "slots bench, typ, schematic"
+	$(PYTHON) tools/plots.py slots $(RUN)/slots/typ -o doc/slots_typ.png --title "slots bench, typ, line and bank extracted"
 	$(PYTHON) tools/plots.py tuning typ=$(RUN)/sweep/typ slow_cold=$(RUN)/sweep/slow_cold \
-		fast_hot=$(RUN)/sweep/fast_hot -o doc/tuning.png --title "sweep bench, schematic"
+		fast_hot=$(RUN)/sweep/fast_hot -o doc/tuning.png --title "sweep bench, line and bank extracted"
 
 signoff: build
 	signoff run $(CONFIG)

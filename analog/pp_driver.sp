@@ -9,8 +9,10 @@
 * slow_cold from 69 to 82 mV, for 1.3 pJ a slot.
 .subckt pp_taper_rise in out pd pdb vdd vss
 * first stage, its ratio trims the window balance
-* One trim for both ranges and all corners. 1.35/0.18 splits the node walk between the
-* ranges at typ, -52 to -60 mV in range 0 and +34 to +82 mV in range 1.
+* One trim for both ranges and all corners. 1.35/0.18 was chosen when the high range's
+* falling plates still clamped below vss (node walk -52 to -60 mV and +34 to +82 mV at
+* typ). With the PMOS range switch the walk reads -60 to -19 mV at typ over both ranges
+* (blocks, extracted line and bank, doc/blocks.rst).
 XM1n a in vss vss sg13_lv_nmos w=1.35u l=0.13u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 XM1p a in h1 vdd sg13_lv_pmos w=0.18u l=0.13u ng=1 as=0.0612p ad=0.0612p ps=1.04u pd=1.04u
 * header, small since the return edge has microseconds

@@ -290,7 +290,10 @@ The same wiring holds the swing near the late level of the old burst, so the swi
 slow_cold near 8 GHz fell from 83 mV (the median of a burst that decayed from 117 to
 56 mV) to about 70 mV. We take the remaining range gap to come from the clamp of the
 falling taps' plates. A plate that cannot go below vss in the high range (a PMOS switch to vdd
-on the falling cells, say) should remove it. A law run of the line with an 8u rising
+on the falling cells, say) should remove it. That switch is now in place (review row
+DR28), and the block bench on the extracted line and bank reads the pull-up windows at
+1.04 to 1.17 times the pull-downs in the high range, against 1.3 to 1.5 before
+(``doc/blocks.rst``). A law run of the line with an 8u rising
 core and a 17-unit copy stack, tried against the same imbalance, moved the top code at
 typ from 10.89 to 10.27 GHz and was not kept.
 

@@ -34,30 +34,31 @@ Every row of the specification simulates their extraction, with the rest as sche
 
 ## Results
 
-All figures are from schematic runs (ngspice, kit models, junction areas and wire
-estimates). The rows of sweep, slots, power, pd and code8 are from `signoff run
-signoff/putpulse.toml` in CI, and change and law from `signoff sim` runs of those
-benches (`make change`), all on the design as committed.
+pp_line and pp_bank are simulated from the extraction of their drawn layout (wire
+capacitance), and the other blocks from their schematics with junction areas and wire
+estimates. The figures are from `signoff run signoff/putpulse.toml` on the design as committed
+(bank units 1u long), with `signoff/core.toml` run beside it, and the block
+figures from `make blocks_doc` (`doc/blocks.rst`).
 
 | figure | value (typ, slow_cold, fast_hot unless named) | limit | bench |
 |---|---|---|---|
-| fc, low range, codes 0 to 15 | 5.01 to 7.46, 3.72 to 5.43, 6.47 to 9.71 GHz | | sweep |
-| fc, high range, codes 0 to 15 | 7.33 to 10.56, 5.54 to 7.92, 9.20 to 13.35 GHz | | sweep |
-| widest gap in 6.5 to 8.0 GHz | 243, 177, 275 MHz | at most 300 MHz | sweep, met |
+| fc, low range, codes 0 to 15 | 5.09 to 7.52, 3.73 to 5.40, 6.62 to 9.83 GHz | | sweep |
+| fc, high range, codes 0 to 15 | 7.32 to 10.50, 5.47 to 7.74, 9.36 to 13.43 GHz | | sweep |
+| widest gap in 6.5 to 8.0 GHz | 251, 263, 257 MHz | at most 300 MHz | sweep, met |
 | code steps where fc does not rise | 0, 0, 0 | none | sweep, met |
-| bw10 of the codes in band | 821 to 967, 823 to 982, 835 to 979 MHz | 500 to 1100 MHz | sweep, met |
-| swing of the codes in band at slow_cold | 69.4 mV (range 1 code 15, 7.92 GHz) | at least 100 mV | sweep, unmet |
-| largest bin below 2 GHz against fc | -10.6, -9.7, -3.2 dB | | sweep |
+| bw10 of the codes in band | 809 to 974, 812 to 963, 816 to 966 MHz | 500 to 1100 MHz | sweep, met |
+| swing of the codes in band at slow_cold | 87.2 mV (range 1 code 15, 7.74 GHz) | at least 100 mV | sweep, unmet |
+| largest bin below 2 GHz against fc | -13.8, -10.5, -13.5 dB | | sweep |
 | cycles in the first and the held-bias one-bit slot | 12 and 12 at each corner | 12 | slots, met |
-| zero-bit slot | 1.79, 0.96, 2.78 mVpp | at most 5 mV | slots, met |
-| held-bias fc against bias-on fc (range 1 code 8) | 0.51, 0.33, 0.57% | at most 1% | slots, met |
-| return edge at ant | 14.3, 7.6, 25.0 mVpp | 5 mV, design target | slots, unmet |
-| average power, range 1 code 15, typ | 15.72 uW (15.72 pJ a slot) | at most 20 uW | power, met |
-| power-down current, fast_hot | 0.497 uA | at most 1 uA | pd, met |
-| fc sigma/mean at code 8, 30 samples, typ | 1.24% low range, 1.21% high range | at most 3% | code8, met |
-| first burst after a code or range change, typ | within 0.71% of the bias-on burst | 1% | change |
-| top code at slow_cold | 7.84 GHz | 8.1 GHz, design target | law, unmet |
-| bench run times in CI | signoff 796 s wall on 8 cores, whole CI 817 s | 30 minutes | CI |
+| zero-bit slot | 1.66, 0.94, 2.71 mVpp | at most 5 mV | slots, met |
+| held-bias fc against bias-on fc (range 1 code 8) | 0.41, 0.25, 0.91% | at most 1% | slots, met |
+| return edge at ant | 5.6, 3.2, 8.4 mVpp | 5 mV, design target | slots, unmet |
+| average power, range 1 code 15, typ | 18.31 uW | at most 20 uW | power, met |
+| power-down current, fast_hot | 0.781 uA | at most 1 uA | pd, met |
+| fc sigma/mean at code 8, 30 samples, typ | 0.82% low range, 0.76% high range | at most 3% | code8, met |
+| code steps where the drawn line's mean cell delay does not fall | 0 at each corner | none | core (core.toml), met |
+| top code at slow_cold | 7.74 GHz | 8.1 GHz, design target | sweep, unmet |
+| spec check time of putpulse.toml | 2247 s, beside core.toml and other runs on 8 cores | 30 minutes for CI | |
 
 ![v(ant) over the slots bench at typ](doc/slots_typ.png)
 
