@@ -47,8 +47,8 @@ XMbankp dbank enb vpb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * Units 1u long keep vpb near 0.45 pF with its wire. Each idle lets the bank diode's drain and
 * the units' drains float to vdd, and at c0 their charge kicks vpb. At 2u long the vpb
 * loop took too long to recover in the 32 ns before launch once the drawn drains carried
-* their wire (held-bias slot 2.5% slow at slow_cold, extracted); at 1u vpb is back within
-* 0.1 mV at the launch (doc/design_notes.rst).
+* their wire (held-bias slot 2.5% slow at slow_cold, extracted); at 1u a scratch copy of
+* the held slot put vpb back within 0.1 mV by the launch (doc/design_notes.rst).
 XMbase ubase vpb vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XMunit0 unit0 vpb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMunit1 unit1 vpb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
