@@ -8,24 +8,27 @@
 // the circuit could not turn into a clean burst is counted in errors.
 
 module pp_model #(
+    // Defaults are the typ fit of the model bench (run typ2, line and bank extracted).
+    // The bench passes each corner its own fit.
+
     // delay law of each range, d = t0 + k/I
-    parameter real T0_LOW_PS    = 21.9,
-    parameter real K_LOW_PSUA   = 2240.0,
-    parameter real T0_HIGH_PS   = 32.0,
-    parameter real K_HIGH_PSUA  = 2960.0,
+    parameter real T0_LOW_PS    = 32.73,
+    parameter real K_LOW_PSUA   = 669.8,
+    parameter real T0_HIGH_PS   = 25.67,
+    parameter real K_HIGH_PSUA  = 436.3,
 
-    // bank current, I = base + step * code
-    parameter real I_BASE_UA    = 26.0,
-    parameter real I_STEP_UA    = 1.0,
+    // vbn diode current, I = base + step * code
+    parameter real I_BASE_UA    = 10.291,
+    parameter real I_STEP_UA    = 0.6438,
 
-    // swing at ant against the cell delay, straight between two fitted points
-    parameter real D_SHORT_PS   = 47.4,
+    // swing at ant against the cell delay, straight between the two ends of the range
+    parameter real D_SHORT_PS   = 47.35,
     parameter real SWING_SHORT_MV = 119.2,
-    parameter real D_LONG_PS    = 97.8,
-    parameter real SWING_LONG_MV  = 194.8,
+    parameter real D_LONG_PS    = 97.60,
+    parameter real SWING_LONG_MV  = 194.9,
 
-    // launch edge to the start of the first window
-    parameter real LATENCY_PS   = 1500.0,
+    // launch edge to the start of the first window (g0 rising), mean of the two ends
+    parameter real LATENCY_PS   = 279.4,
 
     // least bias-on time before a launch, from c0 to c2 with margin
     parameter real BIAS_LEAD_PS = 30000.0,
