@@ -621,3 +621,84 @@ current by hand, against a 3% fc_sigma row).
 slow_cold and 0.911% at fast_hot, against 2.469% and 1.321% before. At fast_hot the held
 burst runs fast rather than slow (vbn 1.1 mV high and vbp 2.9 mV low at the launch), so
 that corner now sets the margin, at about a tenth of the row.
+
+Real-number model
+~~~~~~~~~~~~~~~~~
+
+``model/pp_model.sv`` sends each burst as 24 windows of one cell delay d, pulling ant
+down first, and starts the first window one latency after the launch edge:
+
+.. code-block:: text
+
+   I     = I_BASE + I_STEP * code                  (vbn diode current, uA)
+   d     = t0 + k / I                              (t0 and k of the selected range)
+   fc    = 1 / (2 d)
+   swing = straight line in d between (d_short, swing_short) and (d_long, swing_long),
+           held at its end values outside them
+   ant   = -swing / 2 * sin(pi t / d)              for 0 <= t < 24 d
+
+The ``model`` bench (``model/model_bench.py``, ``make model CORNER=<corner>``) fits these
+parameters at one corner and compares the model with the transistors. It runs the drawn
+line and bank with their real tapers (``benches/model_law.sp``) at codes 0, 3, 8, 12 and
+15 of both ranges, takes the vbn diode current from an operating point and the mean
+rising and falling cell delay from the 50% tap crossings, and fits I against the code
+and d = t0 + k/I of each range by least squares. It then runs the 32 isolated bursts of
+``benches/sweep.sp`` (``benches/model_sweep.sp``, the same deck with KLU), runs the model
+in Icarus with the fitted parameters, and measures fc of both with ``tools/burst.py``.
+fc_error_pct is the largest \|fc_model / fc_transistor - 1\| over the 32 codes. The swing
+points are the burst swing at range 0 code 0 and range 1 code 15, the two ends of the
+delay range, and the latency is the launch edge to the rise of g0 (which opens the first
+window), averaged over the same two bursts. The fc comparison uses neither.
+
+The parameters of the three corners, from the ``model`` runs typ2, slow_cold1 and
+fast_hot1 with the line and bank extracted, are:
+
+=================================  =========  ==========  =========
+parameter                          typ        slow_cold   fast_hot
+=================================  =========  ==========  =========
+t0, low range (ps)                 32.73      48.14       24.54
+k, low range (ps uA)               669.8      805.6       551.0
+t0, high range (ps)                25.67      35.87       19.97
+k, high range (ps uA)              436.3      522.4       362.3
+I_BASE (uA)                        10.291     9.459       10.862
+I_STEP (uA)                        0.6438     0.5923      0.6786
+largest delay residual (ps)        0.26       0.12        0.20
+largest current residual (uA)      0.007      0.009       0.003
+d_short (ps), range 1 code 15      47.35      64.26       37.03
+swing_short (mV)                   119.2      87.2        141.5
+d_long (ps), range 0 code 0        97.60      133.22      75.10
+swing_long (mV)                    194.9      133.0       236.7
+latency (ps)                       279.4      437.5       195.0
+=================================  =========  ==========  =========
+
+The defaults in ``pp_model.sv`` are the typ column. The delay residuals bow the same way
+in both ranges at every corner. The measured delay lies above the fit at codes 3 and 8
+and below it at codes 0 and 15, by at most 0.26 ps.
+
+The agreement over all 32 codes, from the same runs, is:
+
+==========  ==========  ============  ===============  ================
+corner      run         fc_error_pct  worst code       smallest error
+==========  ==========  ============  ===============  ================
+typ         typ2        0.915         range 0 code 5   0.057%
+slow_cold   slow_cold1  0.570         range 0 code 8   0.311%
+fast_hot    fast_hot1   0.907         range 0 code 7   0.032%
+==========  ==========  ============  ===============  ================
+
+The model is fast at every code. At the two ends of the delay range, 1/(2 d) from the law
+bench lies 0.49 to 0.63% above the burst's fc at all three corners (for example 5.123
+against 5.091 GHz at typ, range 0 code 0), so the line in the law bench runs slightly
+faster than the same line inside the burst. The cause was not looked into. The bow of the
+fit adds to this offset in the middle of each range and takes from it at the ends, which
+is why the worst codes are codes 5 to 8 of range 0. The top codes of the high range at fast_hot
+(13.43 GHz at code 15) agree within 0.05%, so the simple law is kept.
+
+KLU moved no fc. At typ all 32 bursts gave the same fc bins as a run of the sweep
+deck without KLU (scratch run, not committed), and range 1 code 15 took 30.5 s against
+41.7 s. The law bench uses the bursts' settings (default tolerances, trapezoidal
+integration, KLU) rather than the gear method and reltol 1e-4 of ``benches/law.sp``.
+At typ the mean cell delay of four codes moved by at most 0.03% and each code took
+about half the time (scratch runs).
+
+A corner takes 20 to 23 minutes of CPU on the shared machine, about 5 minutes for the
+law and 15 to 18 for the bursts, with one ngspice process at a time.
