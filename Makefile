@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq layout layout_png test blocks blocks_doc sim change crossings crossing-runs plots signoff ci clean
+.PHONY: all build seq layout layout_png test blocks blocks_doc sim change crossings crossing-runs plots datasheet signoff ci clean
 
 all: build
 
@@ -87,6 +87,13 @@ plots:
 	$(PYTHON) tools/plots.py slots $(RUN)/slots/typ -o doc/slots_typ.png --title "slots bench, typ, line and bank extracted"
 	$(PYTHON) tools/plots.py tuning typ=$(RUN)/sweep/typ slow_cold=$(RUN)/sweep/slow_cold \
 		fast_hot=$(RUN)/sweep/fast_hot -o doc/tuning.png --title "sweep bench, line and bank extracted"
+	$(PYTHON) tools/plots.py burst $(RUN)/sweep/typ -o doc/burst_typ.png --title "sweep bench, typ, line and bank extracted"
+	$(PYTHON) tools/plots.py swing $(RUN)/sweep/slow_cold -o doc/swing_slow_cold.png \
+		--title "sweep bench, slow_cold, line and bank extracted"
+
+# datasheet tables and plots from the last signoff run
+datasheet: plots
+	$(PYTHON) tools/datasheet.py build/signoff/putpulse -o doc/datasheet_figures.rst
 
 signoff: build
 	signoff run $(CONFIG)

@@ -2,13 +2,13 @@
 """Writes doc/blocks.rst from blocks bench runs at typ, slow_cold and fast_hot."""
 
 import argparse
-import math
-import re
 import sys
 import textwrap
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import figures as run_figures  # noqa: E402
+
 BENCH = "blocks"
 LOGS = ("run.log", "post.log")
 EXTRACTED = ("pp_line", "pp_bank")
@@ -65,25 +65,11 @@ def read_run(corner, folder):
         if not (folder / "netlists" / f"{cell}.spice").is_file():
             raise BlocksDocError(f"{corner}: {folder} did not simulate the extraction of {cell}")
 
-    figures = {}
-    for name in LOGS:
-        path = spec / name
-        if not path.is_file():
-            continue
-        for number, line in enumerate(path.read_text().splitlines(), 1):
-            match = FIGURE.match(line)
-            if not match:
-                continue
-            key, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise BlocksDocError(f"{path}:{number}: {key} is not a number: {text!r}") from None
-            if not math.isfinite(value):
-                raise BlocksDocError(f"{path}:{number}: {key} is {text}")
-            if key in figures and figures[key] != value:
-                raise BlocksDocError(f"{path}:{number}: {key} printed twice with different values")
-            figures[key] = value
+    try:
+        found = run_figures.read(spec, LOGS)
+        figures = {key: run_figures.single(found, key, spec) for key in found}
+    except run_figures.FigureError as error:
+        raise BlocksDocError(str(error)) from None
 
     missing = [f"{tag}_{name}" for tag, _ in CODES for _, name in ROWS if f"{tag}_{name}" not in figures]
     if missing:

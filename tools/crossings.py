@@ -3,12 +3,13 @@
 
 import argparse
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import figures as run_figures  # noqa: E402
+
 FAILED = "signoff sim exit status"
 BAND_LOW_GHZ = 6.5
 BAND_HIGH_GHZ = 8.0
@@ -166,17 +167,10 @@ BENCHES = {
 # Runs
 
 def parse_figures(text, source):
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            figures.setdefault(name, []).append(float(value))
-        except ValueError:
-            raise CrossingError(f"{source}:{number}: {name} is not a number: {value!r}") from None
-    return figures
+    try:
+        return run_figures.parse(text, source)
+    except run_figures.FigureError as error:
+        raise CrossingError(str(error)) from None
 
 
 def read_run(root, bench, corner):
@@ -190,16 +184,10 @@ def read_run(root, bench, corner):
         return None
 
     folder = Path(root) / bench / corner / "spec" / bench / corner
-    figures = {}
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if not path.exists():
-            continue
-        for key, values in parse_figures(path.read_text(), path).items():
-            figures.setdefault(key, []).extend(values)
-    if not figures:
-        raise CrossingError(f"{folder}: the run printed no figures")
-    return figures
+    try:
+        return run_figures.read(folder)
+    except run_figures.FigureError as error:
+        raise CrossingError(str(error)) from None
 
 
 def cell(value, limit):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Small PNG plots of a slots run and of fc against code from sweep runs."""
+"""Small PNG plots of a slots run, and of bursts, fc and swing against code from sweep runs."""
 
 import argparse
 import re
@@ -10,11 +10,14 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import burst  # noqa: E402
 
-FIGURE = re.compile(r"^fc_r([01])_c(\d\d)_ghz = (\S+)$")
+FIGURE = re.compile(r"^(fc|swing)_r([01])_c(\d\d)_(ghz|mvpp) = (\S+)$")
+BAND_CENTRE = 7.25
+SWING_LIMIT = 100
 
 
 def slots(folder, output, title):
@@ -41,17 +44,23 @@ def slots(folder, output, title):
     figure.savefig(output, dpi=100)
 
 
+def codes(folder, name):
+    # one figure of every code from the sweep's printed figures
+    values = {}
+    for line in (Path(folder) / "post.log").read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) == name:
+            values[(int(match.group(2)), int(match.group(3)))] = float(match.group(5))
+    if len(values) != 32:
+        raise ValueError(f"{folder}: {len(values)} codes of {name}, expected 32")
+    return values
+
+
 def tuning(folders, output, title):
     # fc of each code from the sweep's printed figures, one line a range and corner
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner, folder in folders:
-        fcs = {}
-        for line in (Path(folder) / "post.log").read_text().splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                fcs[(int(match.group(1)), int(match.group(2)))] = float(match.group(3))
-        if len(fcs) != 32:
-            raise ValueError(f"{folder}: {len(fcs)} codes of fc, expected 32")
+        fcs = codes(folder, "fc")
         for band, style in ((0, "--"), (1, "-")):
             axis.plot(range(16), [fcs[(band, code)] for code in range(16)], style, marker=".",
                       linewidth=0.8, label=f"{corner}, range {band}")
@@ -65,16 +74,69 @@ def tuning(folders, output, title):
     figure.savefig(output, dpi=100)
 
 
+def burst_plot(folder, output, title):
+    # the in-band burst nearest the band centre, its record and its spectrum
+    fcs = codes(folder, "fc")
+    band, code = min(fcs, key=lambda key: abs(fcs[key] - BAND_CENTRE))
+    time, value = burst.load(Path(folder) / f"burst_r{band}_c{code:02d}.txt")
+    freq, magnitude = burst.spectrum(time, value)
+    power = 20 * np.log10(np.maximum(magnitude / magnitude.max(), 1e-6))
+    loud = time[abs(value) > 0.05 * abs(value).max()]
+    keep = (time > loud[0] - 0.5e-9) & (time < loud[-1] + 0.5e-9)
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 2.8))
+    left.plot((time[keep] - time[keep][0]) * 1e9, value[keep] * 1e3, linewidth=0.7)
+    left.set_xlabel("ns", fontsize=8)
+    left.set_ylabel("v(ant) (mV)", fontsize=8)
+    shown = freq < 16e9
+    right.plot(freq[shown] / 1e9, power[shown], linewidth=0.7)
+    right.axvspan(6.5, 8.0, color="0.9")
+    right.set_ylim(-40, 3)
+    right.set_xlabel("GHz", fontsize=8)
+    right.set_ylabel("dB against the peak", fontsize=8)
+    for axis in (left, right):
+        axis.tick_params(labelsize=7)
+    figure.suptitle(f"{title}, range {band} code {code}, fc {fcs[(band, code)]:.3f} GHz", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
+def swing_plot(folder, output, title):
+    # swing of every code, the codes centred in band marked
+    fcs = codes(folder, "fc")
+    swings = codes(folder, "swing")
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for band, style in ((0, "--"), (1, "-")):
+        axis.plot(range(16), [swings[(band, code)] for code in range(16)], style, linewidth=0.8,
+                  label=f"range {band}")
+        inside = [code for code in range(16) if 6.5 <= fcs[(band, code)] <= 8.0]
+        axis.plot(inside, [swings[(band, code)] for code in inside], "o", markersize=4, color="black",
+                  label="fc in 6.5 to 8.0 GHz" if band else None)
+    axis.axhline(SWING_LIMIT, color="0.5", linewidth=0.8)
+    axis.set_xlabel("code", fontsize=8)
+    axis.set_ylabel("swing (mVpp)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=6)
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["slots", "tuning"])
-    parser.add_argument("folders", nargs="+", help="slots: one run folder; tuning: CORNER=FOLDER of sweep runs")
+    parser.add_argument("kind", choices=["slots", "tuning", "burst", "swing"])
+    parser.add_argument("folders", nargs="+",
+                        help="slots, burst, swing: one run folder; tuning: CORNER=FOLDER of sweep runs")
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
     try:
         if args.kind == "slots":
             slots(args.folders[0], args.output, args.title)
+        elif args.kind == "burst":
+            burst_plot(args.folders[0], args.output, args.title)
+        elif args.kind == "swing":
+            swing_plot(args.folders[0], args.output, args.title)
         else:
             pairs = [folder.split("=", 1) for folder in args.folders]
             if any(len(pair) != 2 for pair in pairs):
