@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq layout layout_png test blocks blocks_doc sim change crossings crossing-runs plots signoff ci clean
+.PHONY: all build seq layout layout_png test blocks blocks_doc sim change flow crossings crossing-runs plots signoff ci clean
 
 all: build
 
@@ -54,6 +54,10 @@ sim: build
 # code and range changed between slots with no pd pulse, at one corner
 change: build
 	signoff sim $(CONFIG) change --corner $(CORNER)
+
+# the sequencer's stock OpenROAD flow into build/flow, as the flow bench runs it
+flow: seq
+	bash flow/run.sh build/flow
 
 # shortest bench of each block at the four crossings, once, outside CI
 CROSS_CONFIG = crossings/crossings.toml

@@ -621,3 +621,40 @@ current by hand, against a 3% fc_sigma row).
 slow_cold and 0.911% at fast_hot, against 2.469% and 1.321% before. At fast_hot the held
 burst runs fast rather than slow (vbn 1.1 mV high and vbp 2.9 mV low at the launch), so
 that corner now sets the margin, at about a tenth of the row.
+
+Sequencer flow
+~~~~~~~~~~~~~~
+
+The kit's stock OpenROAD-flow-scripts place and route pp_seq (``flow/run.sh`` with
+``flow/config.mk`` and ``flow/pp_seq.sdc``, ``make flow`` into ``build/flow``) on a die of
+140.64 x 139.86 um, with a core of 100.32 x 102.06 um inside the TopMetal power ring. The
+flow's synthesis gives the same 14 cells as ``make seq`` (four flops, the hand-made
+sg13g2_lgcp_1 and nine gates), and the routed block holds 24 cells besides fillers
+(399 um2, 4% of the core): three clock buffers on the gated clock, six port buffers and
+one hold delay cell on pd. The ``flow`` bench (``signoff sim signoff/putpulse.toml flow
+--corner typ --samples 0 --out /work/runs/flow/r2``, slow and fast Liberty, 5% derate,
+routed and extracted) gave violations = 0, setup_slack_ns = 7.3482 and hold_slack_ns =
+0.1451. The worst hold is the counter's flop to flop path at fast. The clock gate's own
+check on strobe (DR6), with strobe 0.1 ns after the clk edge through a port buffer and
+the OR3, holds by 0.199 ns at fast, and its setup with strobe at 8 ns by 7.648 ns at
+slow. After the tree, pd's removal checks at the four flops fell 1 ps short of the 50 ps
+hold margin, since the gated edge reaches the flops 0.22 ns after clk at fast, and the
+repair put one delay cell on pd (0.298 ns left).
+
+Traps met, with their fixes:
+
+- The clock gate is kept by set_dont_touch (the platform lists it in DONT_USE_CELLS),
+  and global_connect skips a dont_touch instance (ODB-0383): its VDD and VSS were left
+  unconnected in the database. ``flow/connect_clock_gate.tcl`` (POST_PDN_TCL) connects
+  them with dont_touch lifted for that moment, and the final checks fail on an
+  unconnected pin of the gate.
+- The flow's KLayout deck (``make drc``) reports 15 items on this block, all of them
+  density rules: global Activ, GatPoly, Metal1 to Metal5 and TopMetal density, and
+  coverage of 800 um tiles, which the 140 um block cannot even hold. The stock metal fill
+  (USE_FILL) left 13, and the kit's filler script added no shapes in batch mode. Density
+  is closed by the chip's fill, so ``flow/run.sh`` runs the same deck with its own
+  densityRules switch off, and counts every other item.
+- signoff refuses a command bench that never reads $SIGNOFF_NETLIST. The report reader
+  now checks that the netlist the benches simulate has the ports, flops and clock gate
+  of the flow's own synthesis, so the flow implements the simulated circuit.
+- The flow's ``make lvs`` fails as installed, so it is not run and gates nothing.

@@ -1,0 +1,7 @@
+module pp_seq(clk, strobe, pd, bias_en, clear, fire, launch);
+  input clk;
+  sg13g2_inv_1 _1_ (.A(count[2]), .Y(_10_));
+  sg13g2_dfrbpq_1 \awake$_DFF_PP0_  (.CLK(gated_clk), .D(_16_), .Q(awake), .RESET_B(_13_));
+  sg13g2_dfrbpq_1 \count[0]$_DFF_PP0_  (.CLK(gated_clk), .D(_10_), .Q(count[0]), .RESET_B(_13_));
+  sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(_17_), .GCLK(gated_clk));
+endmodule
