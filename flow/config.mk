@@ -1,5 +1,5 @@
 # OpenROAD-flow-scripts configuration of the bias sequencer pp_seq (flow/run.sh runs it).
-# The flow's own `make lvs` fails as installed (KLAYOUT_LVS_FILE unset), so it is not run and gates nothing.
+# The flow's own `make lvs` fails as installed, so it is not run and gates nothing.
 
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PP_ROOT  := $(abspath $(FLOW_DIR)/..)
@@ -21,7 +21,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0
 
-# About ten cells: a 100 um core is what the TopMetal power ring around it wants
+# About 14 cells (24 after repair): a 100 um core is what the TopMetal power ring around it wants
 export DIE_AREA  = 0 0 140.64 139.86
 export CORE_AREA = 20.16 18.9 120.48 120.96
 export PLACE_DENSITY = 0.65
@@ -46,8 +46,9 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
 
-# Per-corner slack and checks of the routed design with its parasitics, for flow/report
+# Per-corner slack and checks of the routed design with its parasitics, for tools/flow_report.py
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_checks.tcl
 
+# Two threads, and a fixed router seed so that every run repeats the same figures
 export NUM_CORES = 2
 export OR_SEED   = 7
