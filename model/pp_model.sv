@@ -132,8 +132,17 @@ module pp_model #(
             flag("launch during a burst");
         end else begin
             if ($realtime - bias_since < BIAS_LEAD_PS) flag("launch before the bias has settled");
-            send();
+            // Forked, so a second launch edge during the burst reaches the check above.
+            fork
+                send();
+            join_none
         end
+    end
+
+    // Return edge
+    // fire must fall before launch does, or the return edge reaches ant as a ghost burst.
+    always @(negedge launch) begin
+        if (data === 1'b1 && fire === 1'b1) flag("launch fell while fire was high");
     end
 
     // Burst
