@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq layout layout_png test blocks blocks_doc sim change crossings crossing-runs plots signoff ci clean
+.PHONY: all build seq layout layout_png test blocks blocks_doc sim seqbench change crossings crossing-runs plots signoff ci clean
 
 all: build
 
@@ -50,6 +50,10 @@ blocks_doc: build
 # whole circuit over its slots at typ, the main job
 sim: build
 	signoff sim $(CONFIG) slots --corner typ
+
+# sequencer bench and reset test in Icarus, RTL and cell netlist
+seqbench: seq
+	signoff sim $(CONFIG) seqbench --corner typ --samples 0
 
 # code and range changed between slots with no pd pulse, at one corner
 change: build
