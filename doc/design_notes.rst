@@ -621,3 +621,88 @@ current by hand, against a 3% fc_sigma row).
 slow_cold and 0.911% at fast_hot, against 2.469% and 1.321% before. At fast_hot the held
 burst runs fast rather than slow (vbn 1.1 mV high and vbp 2.9 mV low at the launch), so
 that corner now sets the margin, at about a tenth of the row.
+
+Sequencer verification
+----------------------
+
+Sequencer testbench
+~~~~~~~~~~~~~~~~~~~
+
+``benches/seq_tb.sv`` runs ``rtl/pp_seq.sv`` in Icarus (``iverilog -g2012``) with the
+kit's own Verilog of ``sg13g2_lgcp_1``, and drives ``model/pp_model.sv`` from the
+sequencer's bias_en, clear, fire and launch and from its own data, code, band and pd.
+The clock runs at 62.4 MHz (16.026 ns). Every input changes either in the clk edge's
+own time step or 0.1 to 8 ns after it. The kit's cell Verilog has no delay, so a flop
+that samples strobe on the gated clock would still read it at the clk edge and pass.
+``benches/seq_tb.sdf`` therefore gives the clock gate a 0.15 ns lag (DR6 gives 0.14 to
+0.17 ns), and the bench checks that lag on every gated edge.
+
+The bench keeps its own reference of the slot from clk, strobe and pd alone, and
+compares the sequencer and the model with it on every falling clk edge. Each failed
+check is printed with its time, and the run ends with ``failures = N``.
+
+=====================================  ===================================================
+check                                  expected
+=====================================  ===================================================
+outputs after each gated edge          c0 bias_en and clear rise, c1 clear falls and fire
+                                       rises, c2 launch rises, c3 bias_en and fire fall,
+                                       c4 launch falls, c5 idle
+gated edges                            exactly one on each of c0 to c5, none in idle or pd,
+                                       each 0.1 to 0.3 ns after the clk edge
+output timing                          every change within 1 ns of a clk edge or a pd edge,
+                                       and at most one change per output and edge
+strobe timing                          c0 on the clk edge after strobe rises, for strobe in
+                                       the edge's own time step and 8 ns after it
+strobe while busy                      a second strobe at c0 to c4 starts no slot and leaves
+                                       the running one unchanged
+pd entry mid-slot                      all outputs low in the same time step, the gate shut
+pd exit                                bias_en high at once and held until the next slot's c3
+data, code and band                    changed only while the sequencer is idle
+bursts                                 one model burst for every one-bit slot, starting one
+                                       latency (1.5 ns) after launch, none for a zero bit
+model errors                           none, which includes no launch before the bias has
+                                       settled and no launch falling while fire is high
+=====================================  ===================================================
+
+The directed part runs 37 slots, 6 of them broken by pd at c0 to c4, and sends 28
+bursts. It includes strobe pulses rising at c1 to c4, a strobe held for two cycles,
+back-to-back slots with the second strobe at c5, a pd pulse shorter than one clk cycle,
+data changes at the strobe's own edge, and code and range changes between slots.
+
+The PRF run sends 10,000 slots, one a microsecond on the first clk edge after each
+microsecond mark. A fixed-seed xorshift stream picks each bit, the strobe's offset
+after its edge (a quarter of them in the edge's own time step) and, in three gaps out
+of eight, a new code or range. The model's STEP_PS is raised to 10 ps for this run.
+
+The reset test (``benches/seq_reset_tb.sv``) runs the clock on unknown flops, asserts
+pd mid-cycle, and then releases it with the clock running and no strobe. It counts the
+outputs that are still X or Z at either point and prints ``unknown_outputs = N``.
+
+The ``seqbench`` command bench (``benches/seqbench.sh``) runs the directed part, the PRF
+run and the reset test on the RTL. It also runs the directed part and the reset test on
+the cell netlist that signoff hands it, turned into structural Verilog by
+``tools/seq_verilog.py``, so the synthesised sequencer of the transistor benches is
+checked too. ``make seqbench`` runs it. The figures below come from ``signoff sim
+signoff/putpulse.toml seqbench --corner typ --samples 0 --out /work/runs/seq/final``,
+with the RTL and the cell netlist in Icarus and the real-number model, and no
+transistors.
+
+========================================  ==========
+figure (seqbench, Icarus)                 value
+========================================  ==========
+failures (RTL and cell netlist)           0
+unknown_outputs (RTL and cell netlist)    0
+PRF slots                                 10,000
+PRF bursts                                5,068
+PRF run, CPU time                         14.5 s
+whole bench, wall time                    16 s
+========================================  ==========
+
+The planted fault ``tests/faults/seq_fire_late.patch`` decodes fire from count[1]
+alone, so fire falls with launch at c4. In ``signoff run signoff/putpulse.toml --only
+faults`` the patched copy printed ``failures = 10064`` (the clean copy's side of that
+run was stopped before it finished). ``tests/test_seqbench.py`` plants three more slips in copies of
+the RTL (launch a cycle early, fire falling after launch, a counter that leaves idle
+only on a sampled strobe) and a flop without reset. The bench catches each of them.
+The last slip passes when strobe comes late in the cycle and fails only for a strobe
+in the clk edge's own time step, which is the case that DR6 describes.

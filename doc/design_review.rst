@@ -62,7 +62,8 @@ First review
      - Only the clock-gate latch sees strobe, and the counter advances on every
        gated edge.
      - The slots bench launches strobe on the clk edge through identical buffers.
-       The flow and the sequencer bench are pending.
+       The seqbench changes strobe in the clk edge's own time step, with the
+       clock gate's lag given by an SDF. The flow is pending.
    * - DR7
      - Collapsing the bias every slot costs about 7.7 pJ and cannot settle in 32 ns.
      - serious
