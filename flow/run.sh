@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Stock OpenROAD-flow-scripts on pp_seq (flow/config.mk) in a work folder outside the repository,
-# then the three figures of the flow bench: violations, setup_slack_ns, hold_slack_ns.
+# density fill and the flow's KLayout DRC on the final GDS, then the three figures of the flow
+# bench: violations, setup_slack_ns, hold_slack_ns.
 # Usage: flow/run.sh [WORK]   (default $SIGNOFF_DIR, the bench's own folder)
 # The RTL is rtl/pp_seq.sv with its hand-made clock gate; the flow's make lvs fails as installed,
 # so it is not run and gates nothing.
@@ -21,12 +22,22 @@ if ! (cd "$work" && "${orfs[@]}" finish) > "$work/flow.log" 2>&1; then
     exit 1
 fi
 
-# The flow's own KLayout DRC deck on the final GDS, as make drc runs it, but with the deck's
-# densityRules switch off: global density and 800 um tile coverage are closed by the chip's fill,
-# not by a 140 um block (make drc reports 13 to 15 such items here and nothing else).
-if ! klayout -zz -rd in_gds="$work/results/ihp-sg13g2/pp_seq/base/6_final.gds" \
-        -rd report_file="$reports/6_drc.lyrdb" -rd densityRules=false \
-        -r "$FLOW_HOME/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc" > "$work/drc.log" 2>&1; then
+# Density fill on a copy of the final GDS
+# The kit's filler needs a seal ring, so flow/fill_gds.py runs it with a temporary frame and
+# fills the layers that its fixed patterns leave below their density minimum.
+results=$work/results/ihp-sg13g2/pp_seq/base
+export KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+rm -f "$results/6_final_fill.gds"
+if ! klayout -zz -n sg13g2 -r "$root/flow/fill_gds.py" -rd out_gds="$results/6_final_fill.gds" \
+        "$results/6_final.gds" > "$work/fill.log" 2>&1 || [ ! -s "$results/6_final_fill.gds" ]; then
+    tail -n 20 "$work/fill.log" >&2
+    echo "density fill failed, log in $work/fill.log" >&2
+    exit 1
+fi
+
+# The flow's own KLayout DRC deck on the filled GDS, with its default switches, on one thread
+if ! klayout -zz -rd in_gds="$results/6_final_fill.gds" -rd report_file="$reports/6_drc.lyrdb" \
+        -rd threads=1 -r "$FLOW_HOME/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc" > "$work/drc.log" 2>&1; then
     tail -n 20 "$work/drc.log" >&2
     echo "KLayout DRC failed, log in $work/drc.log" >&2
     exit 1
