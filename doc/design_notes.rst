@@ -632,9 +632,9 @@ flow's synthesis gives the same 14 cells as ``make seq`` (four flops, the hand-m
 sg13g2_lgcp_1 and nine gates), and the routed block holds 24 cells besides fillers
 (399 um2, 4% of the core): three clock buffers on the gated clock, six port buffers and
 one hold delay cell on pd. The ``flow`` bench (``signoff sim signoff/putpulse.toml flow
---corner typ --samples 0 --out /work/runs/flow/r2``, slow and fast Liberty, 5% derate,
-routed and extracted) gave violations = 0, setup_slack_ns = 7.3482 and hold_slack_ns =
-0.1451. The worst hold is the counter's flop to flop path at fast. The clock gate's own
+--corner typ --samples 0 --out /work/runs/fill/r2``, slow and fast Liberty, 5% derate,
+routed and extracted, every rule of the flow's KLayout deck on the filled GDS) gave
+violations = 0, setup_slack_ns = 7.3482 and hold_slack_ns = 0.1451. The worst hold is the counter's flop to flop path at fast. The clock gate's own
 check on strobe (DR6), with strobe 0.1 ns after the clk edge through a port buffer and
 the OR3, holds by 0.199 ns at fast, and its setup with strobe at 8 ns by 7.648 ns at
 slow. After the tree, pd's removal checks at the four flops fell 1 ps short of the 50 ps
@@ -648,13 +648,68 @@ Traps met, with their fixes:
   unconnected in the database. ``flow/connect_clock_gate.tcl`` (POST_PDN_TCL) connects
   them with dont_touch lifted for that moment, and the final checks fail on an
   unconnected pin of the gate.
-- The flow's KLayout deck (``make drc``) reports 15 items on this block, all of them
-  density rules: global Activ, GatPoly, Metal1 to Metal5 and TopMetal density, and
-  coverage of 800 um tiles, which the 140 um block cannot even hold. The stock metal fill
-  (USE_FILL) left 13, and the kit's filler script added no shapes in batch mode. Density
-  is closed by the chip's fill, so ``flow/run.sh`` runs the same deck with its own
-  densityRules switch off, and counts every other item.
+- The flow's KLayout deck (``make drc``) reports 15 items on the bare block, all of them
+  density rules, so ``flow/run.sh`` fills a copy of the final GDS (``6_final_fill.gds``)
+  with ``flow/fill_gds.py`` and runs the deck on it with its default switches. The fill is
+  described under "Density fill" below.
 - signoff refuses a command bench that never reads $SIGNOFF_NETLIST. The report reader
   now checks that the netlist the benches simulate has the ports, flops and clock gate
   of the flow's own synthesis, so the flow implements the simulated circuit.
 - The flow's ``make lvs`` fails as installed, so it is not run and gates nothing.
+
+Density fill
+^^^^^^^^^^^^
+
+The deck's density rules are global windows on the die's own area: Activ 35 to 55%,
+GatPoly at least 15%, Metal1 to Metal5 35 to 60% and TopMetal1 and TopMetal2 25 to 70%. The
+800 um tile rules (``tiles_stay_inside``) shrink to one tile clipped to the 140 um die,
+so on this block they are the same check with a wider window (25 to 65% for Activ and
+25 to 75% for the metals), not a rule that the block cannot meet. The bare block has the
+densities in the first column below, and fails all 15.
+
+The kit's filler (``libs.tech/klayout/tech/scripts/filler.py`` and its three
+``sg13g2_filler_*.lym`` macros) fills only the holes of EdgeSeal, which a block does not
+have, so in batch mode it adds nothing. Note also that ``filler.py`` finds the macros
+through $PDK, which names another kit in our shell. With a seal frame around the die for
+the run, the kit's patterns brought the count from 15 to 7 (second column). They are fixed
+in batch mode (the metal spacing is only asked for in the GUI), and they cannot reach the
+minimum here because the core rows take no Activ fill at all and only 1 um squares of
+Metal1. The flow's own density fill (USE_FILL with the platform's ``fill.json``) left 13
+items, since it fills only the metals and adds no Metal1 here, and the kit's patterns run
+after it still left 7, with Metal2 to Metal5 at 33 to 35%.
+
+``flow/fill_gds.py`` therefore keeps the kit's TopMetal macro, run with a temporary seal
+frame that is removed again, and fills Activ, GatPoly and Metal1 to Metal5 itself. It lays
+squares of 4.4 or 4.8, 2 and 1 um at the spacings of the kit's fill rules on the free
+places, spread evenly until the layer reaches 45% (Activ), 18% (GatPoly) or 47% (metals).
+GatPoly fill covers every other large Activ square with 0.2 um to spare, so these dummy
+gates meet the 0.18 um end cap. All fill stays 1 um inside the die edge so that an
+abutting block keeps its fill spacing. The fill is on the filler datatype (22) in cells
+``PP_*_FILL`` and ``TM*_FILL_CELL`` of the GDS only, so it is not in the flow's extraction
+or its slack figures.
+
+=========  ========  ===========  ==============
+Layer      Bare      Kit filler   fill_gds.py
+=========  ========  ===========  ==============
+Activ      11.71%    29.17%       41.40%
+GatPoly    12.02%    22.59%       17.99%
+Metal1     8.53%     19.54%       42.62%
+Metal2     1.05%     33.37%       47.00%
+Metal3     0.58%     28.78%       47.00%
+Metal4     0.50%     31.73%       47.00%
+Metal5     1.10%     30.58%       47.00%
+TopMetal1  17.55%    32.80%       31.28%
+TopMetal2  17.32%    30.28%       29.52%
+Items      15        7            0
+=========  ========  ===========  ==============
+
+The densities are of the routed layout of run ``/work/runs/fill/r2`` (its ``6_final.gds``,
+and ``fill.log`` for the last column). The kit filler column comes from the kit's three
+macros run by hand on that same GDS, with the seal frame on the die edge. With ``fill_gds.py``, the ``flow``
+bench (``signoff sim signoff/putpulse.toml flow --corner typ --samples 0 --out
+/work/runs/fill/r2``) counts all 77 checks of the minimal deck and gives violations = 0,
+setup_slack_ns = 7.3482 and hold_slack_ns = 0.1451, the same slack as before since the
+fill comes after the flow's timing. The filled GDS of that run is also clean on all 511
+checks of the platform's maximal deck (``sg13g2_maximal.lydrc``, filler rules included),
+which was run once by hand and is not part of the bench. The fill and the deck add about
+10 s to the bench, which takes about 70 s in all.
