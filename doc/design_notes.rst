@@ -513,6 +513,14 @@ code 8 (high range, typ) reads the same fc within 0.04% and the same 12 cycles a
 a 10 ps limit. A 50 ps limit at the default trtol lost the first cycle, so the limit
 is kept in every burst deck.
 
+On the extracted core a burst at range 1 code 8 (typ, the sweep's deck cut to that
+code) took 38.7 s of wall time with ngspice's default sparse solver and 33.4 s with
+KLU, of which about 10 s is loading the kit. Both gave the same fc (9.182 GHz), swing
+and bin below 2 GHz within 1e-9, and bw10 within 1 kHz. KLU is therefore set for every
+simulation in ``[spice]`` of both configurations. With it the slots bench at typ
+printed the same figures as before (12 cycles, zero_vpp_mv 1.657, settle_error_pct
+0.414, ``signoff sim ... slots --corner typ``), and the core bench at typ 0 reversals.
+
 Drawn core and its first extraction
 -----------------------------------
 
