@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq layout layout_png test blocks blocks_doc sim seqbench change flow crossings crossing-runs plots datasheet signoff ci clean
+.PHONY: all build seq layout layout_png test blocks blocks_doc sim seqbench change model flow crossings crossing-runs plots datasheet signoff ci clean
 
 all: build
 
@@ -58,6 +58,10 @@ seqbench: seq
 # code and range changed between slots with no pd pulse, at one corner
 change: build
 	signoff sim $(CONFIG) change --corner $(CORNER)
+
+# real-number model: law fitted to the line and bank, fc against 32 transistor bursts, at one corner
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the sequencer's stock OpenROAD flow into build/flow, as the flow bench runs it
 flow: seq

@@ -215,7 +215,9 @@ module seq_tb #(
         latency = model.LATENCY_PS;
         if (bursts != expected_bursts)
             fail($sformatf("the model counts %0d bursts, expected %0d", bursts, expected_bursts));
-        else if (slot_sent && model.last_start_ps - launch_time != latency)
+        // both times are rounded to the 1 fs precision, so they are compared within 0.01 ps
+        else if (slot_sent && (model.last_start_ps - launch_time - latency > 0.01
+                               || model.last_start_ps - launch_time - latency < -0.01))
             fail($sformatf("burst started %0.1f ps after launch, expected %0.1f",
                            model.last_start_ps - launch_time, latency));
     endtask

@@ -63,7 +63,8 @@ First review
        gated edge.
      - The slots bench launches strobe on the clk edge through identical buffers.
        The seqbench changes strobe in the clk edge's own time step, with the
-       clock gate's lag given by an SDF. The flow is pending.
+       clock gate's lag given by an SDF. flow_hold times the gate's own check on
+       strobe with inputs 0.1 to 8 ns after the clk edge.
    * - DR7
      - Collapsing the bias every slot costs about 7.7 pJ and cannot settle in 32 ns.
      - serious
@@ -85,7 +86,8 @@ First review
    * - DR10
      - The plan's CPU figures add up to 27 minutes on 8 cores.
      - minor
-     - One isolated burst is about 10 s of CPU.
+     - One isolated burst is about 10 s of CPU. On the extracted core it is about
+       23 s, and KLU is set for every run (DR38).
      - The wall time of each configuration in the CI log.
 
 Second review of the first cut
@@ -208,8 +210,9 @@ more by hand (DR14 to DR27).
        load even along the burst, and their middle nodes dump charge on the
        isolated node during the return, so the target is not met yet.
      - The slots bench prints ``return_vpp_mv`` over each return edge at every
-       corner (design target 5 mV, 7.6 to 25 mV measured, pending as
-       ``return_edge``).
+       corner (design target 5 mV, 3.2 to 8.4 mV measured on the extraction, pending
+       as ``return_edge``). The seqbench checks that fire falls at c3, a cycle
+       before launch, and the planted ``seq_fire_late`` must fail it.
    * - DR18
      - With the starvers on in pd the line leaks about 0.26 uA, the tapers about
        1.1 uA and a floating node about 0.4 uA.
