@@ -85,10 +85,12 @@ crossing-runs: $(CROSS_LOGS)
 
 # One run folder each, with the log beside it, since --out empties its folder. A run
 # that fails keeps its log with the exit status, and the table shows it as failed.
+# The mirror reads device currents by their schematic names, so it runs on the schematic.
 .SECONDEXPANSION:
 build/crossings/%.log: $(CROSS_INPUTS) benches/$$(firstword $$(subst /, ,$$*)).sp
 	@mkdir -p $(@D)
 	signoff sim $(CROSS_CONFIG) $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) --samples 0 -j 1 \
+		$(if $(filter mirror/%,$*),--schematic) \
 		--out build/crossings/$* > $@.part 2>&1 || echo "signoff sim exit status $$?" >> $@.part
 	mv $@.part $@
 

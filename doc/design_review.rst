@@ -335,8 +335,11 @@ Third review: the drawn core
      - At ss with 1.32 V and wcs caps the two ranges leave a 410 MHz hole in the band
        (crossings, schematic, before the drawn core).
      - serious
-     - None yet: the crossings have not been run on the extraction.
-     - pending (``crossings``).
+     - None needed on the drawn core: ``make crossings`` on the extraction leaves
+       20 MHz there. The misses left at the crossings (top code 7.79 GHz and swing
+       85 mV at ss, 1.08 V, bcs caps, return edge) are those of slow_cold and
+       fast_hot.
+     - ``doc/crossings.rst``, pending (``crossings``).
    * - DR33
      - Slow taper returns let neighbouring stacks conduct together and join the
        floating node to the head and foot rails, which put 7.6 to 25 mV on ant at the
@@ -356,3 +359,56 @@ Third review: the drawn core
      - The fault's build remakes the GDS unconditionally (``make -B layout``), so the
        copy cannot simulate a drawing older than its patched script.
      - The faults check of ``signoff run signoff/core.toml`` in CI.
+
+Fourth review: model, sequencer bench and flow
+----------------------------------------------
+
+The model bench, the sequencer's testbench and its flow were worked through against
+the plan's Verification section once they ran, with these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - DR35
+     - The kit's Verilog of sg13g2_lgcp_1 has no delay, so in Icarus a flop that
+       samples strobe on the gated clock still reads it at the clk edge, and DR6
+       would pass unseen.
+     - serious
+     - ``benches/seq_tb.sdf`` gives the gate a 0.15 ns lag, and the bench checks the
+       lag on every gated edge, so a missing SDF fails.
+     - seqbench; ``tests/test_seqbench.py`` plants a strobe flop and needs failures.
+   * - DR36
+     - The flow keeps the hand-made clock gate with dont_touch, and global_connect
+       skips such an instance, so its supply pins were left unconnected.
+     - serious
+     - ``flow/connect_clock_gate.tcl`` connects them after the grid, and the final
+       checks fail on an unconnected pin of the gate.
+     - The flow bench (flow_violations).
+   * - DR37
+     - The flow's KLayout deck reports every density rule on the bare 140 um block,
+       and the kit's filler fills only inside a seal ring.
+     - minor
+     - ``flow/fill_gds.py`` fills a copy of the final GDS, and the deck runs on it with
+       its default switches.
+     - The flow bench counts all of the deck's rules (flow_violations).
+   * - DR38
+     - The model bench needs 32 transistor bursts of its own at each corner, about
+       20 minutes of CPU, beside the same count in the sweep, and the planted range
+       cap fault reruns the sweep at every corner, so CI runs over its 30 minutes.
+     - minor
+     - KLU on every run (14% a burst, same figures). The rest is not fixed: the
+       bursts are the comparison that the model row asks for.
+     - The wall time of each configuration in the CI log.
+   * - DR39
+     - A range cap drawn at half its value moves the fitted law and the transistor
+       bursts alike, so the model row still agrees (0.90% at typ) and cannot catch it.
+     - minor
+     - The planted ``range_cap_halved`` fault names tuning_gap, which it fails at
+       fast_hot, where the low range's lowest code moves above 8.0 GHz.
+     - The faults check of putpulse.toml.

@@ -50,7 +50,7 @@ def write_run(root, values_csv=None):
     for index, corner in enumerate(datasheet.CORNERS):
         model = spec / "model" / corner
         model.mkdir(parents=True)
-        (model / "run.log").write_text("\n".join(f"{name} = {index + 1}" for name, _ in datasheet.MODEL) + "\n")
+        (model / "command.log").write_text("\n".join(f"{name} = {index + 1}" for name, _ in datasheet.MODEL) + "\n")
     limits = root / "limits.toml"
     limits.write_text(LIMITS)
     return limits

@@ -256,8 +256,10 @@ def document(root, benches, corners, config):
     lines += corner_table(settings)
     lines += [
         "",
-        "Every figure is from a schematic run (ngspice, kit models, junction areas and wire",
-        "estimates) of the design as committed. A limit is given where the specification",
+        "The slots and blocks runs simulate the extraction of the drawn line and bank, with",
+        "the other blocks as schematics (ngspice, kit models, junction areas and wire",
+        "estimates). The mirror runs on the schematic alone, because it reads device",
+        "currents by their schematic names. A limit is given where the specification",
         "holds the figure, and a figure that misses it is marked unmet. A run that stopped",
         "reads failed, and a figure that the run did not print reads none.",
         "",

@@ -81,9 +81,9 @@ def read_status(path, rows):
     return status
 
 
-def bench_figures(spec, bench, corner, names):
+def bench_figures(spec, bench, corner, names, logs=figures.LOGS):
     folder = Path(spec) / bench / corner
-    found = figures.read(folder)
+    found = figures.read(folder, logs)
     try:
         return {name: figures.single(found, name, folder) for name in names}
     except figures.FigureError as error:
@@ -155,7 +155,9 @@ def write(run, limits, output):
                           ["slot_energy_pj", "avg_uw"] + [f"share_{name}_pj" for name, _ in BLOCKS])
     leakage = bench_figures(spec, "pd", "fast_hot", ["idd_ua"] + [f"share_{name}_na" for name, _ in BLOCKS
                                                                    if name != "iref"])
-    model = {corner: bench_figures(spec, "model", corner, [name for name, _ in MODEL]) for corner in CORNERS}
+    # a command bench prints into command.log
+    model = {corner: bench_figures(spec, "model", corner, [name for name, _ in MODEL], ("command.log",))
+             for corner in CORNERS}
 
     text = [HEADER.format(run=run)]
     text += ["Rows of the specification", "-------------------------", "",

@@ -105,8 +105,9 @@ takes effect in the next slot with no pd pulse.
 
 ## Using it
 
-The project needs the `signoff` command (the project's sign-off tool), ngspice, Yosys
-and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
+The project needs the `signoff` command (the project's sign-off tool), ngspice, Yosys,
+KLayout, Magic, Netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the
 pending list.
 
@@ -116,10 +117,14 @@ pending list.
 | `make sim` | the whole-circuit slots transient at typ, printing its figures |
 | `make blocks CORNER=typ` | line, tapers and combiner with the bias held on, at one corner |
 | `make change` | code and range changed between slots with no pd pulse, at typ |
+| `make model CORNER=typ` | the model bench: law fitted to the line and bank, model fc against 32 transistor bursts |
+| `make seqbench` | the sequencer's self-checking testbench, 10,000-slot PRF run and reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow, with its figures |
+| `make plots`, `make datasheet` | the doc plots and the tables of doc/datasheet.rst from the last signoff run |
 | `make crossings` | the shortest bench of each block at the four supply and cap crossings, once, into doc/crossings.rst |
 | `make layout_png` | doc/core_layout.png from the drawn GDS |
 | `bash .ci/run` | what CI runs: install, build, `make test`, then `signoff run` on each configuration |
-| `make test` | the unit tests of the burst and block measures, the band-plan model and the netlist converter (pytest) |
+| `make test` | the unit tests of the measures, the model fit, the flow report reader, the sequencer bench, the doc generators and the netlist converters (pytest) |
 
 ## Files
 
@@ -128,9 +133,11 @@ pending list.
 | analog/ | one block a file, hand-written SPICE, and the top level putpulse.sp |
 | layout/ | core.py, which draws pp_line and pp_bank |
 | rtl/ | pp_seq.sv, the slot sequencer |
-| benches/ | ngspice decks of the benches |
-| tools/ | burst.py and blocks.py (measures), band_plan.py (first-order band model), crossings.py and plots.py (doc tables and plots), layout_png.py, seq_synth.tcl and seq_spice.py (sequencer netlist) |
+| model/ | pp_model.sv, the real-number model, and model_bench.py with its testbench, the model bench |
+| benches/ | ngspice decks of the benches, and the sequencer's testbenches and their script |
+| flow/ | the OpenROAD flow of the sequencer: run script, configuration, SDC, hooks and the density fill |
+| tools/ | burst.py and blocks.py (measures), flow_report.py (flow figures), band_plan.py (first-order band model), figures.py, crossings.py, blocks_doc.py, datasheet.py and plots.py (doc tables and plots), layout_png.py, seq_synth.tcl, seq_spice.py and seq_verilog.py (sequencer netlists) |
 | signoff/ | the locked limits copies, putpulse.toml (whole circuit), core.toml (drawn line and bank) and the pending list |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | tests/ | unit tests, and tests/faults/ with the planted faults |
-| doc/ | design review table, design notes, block bench and crossing results, and plots |
+| doc/ | datasheet, design review table, design notes, block bench and crossing results, and plots |
