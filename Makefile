@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq layout layout_png test blocks blocks_doc sim change model crossings crossing-runs plots signoff ci clean
+.PHONY: all build seq layout layout_png test blocks blocks_doc sim seqbench change model flow crossings crossing-runs plots datasheet signoff ci clean
 
 all: build
 
@@ -51,6 +51,10 @@ blocks_doc: build
 sim: build
 	signoff sim $(CONFIG) slots --corner typ
 
+# sequencer bench and reset test in Icarus, RTL and cell netlist
+seqbench: seq
+	signoff sim $(CONFIG) seqbench --corner typ --samples 0
+
 # code and range changed between slots with no pd pulse, at one corner
 change: build
 	signoff sim $(CONFIG) change --corner $(CORNER)
@@ -58,6 +62,10 @@ change: build
 # real-number model: law fitted to the line and bank, fc against 32 transistor bursts, at one corner
 model: build
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the sequencer's stock OpenROAD flow into build/flow, as the flow bench runs it
+flow: seq
+	bash flow/run.sh build/flow
 
 # shortest bench of each block at the four crossings, once, outside CI
 CROSS_CONFIG = crossings/crossings.toml
@@ -77,10 +85,12 @@ crossing-runs: $(CROSS_LOGS)
 
 # One run folder each, with the log beside it, since --out empties its folder. A run
 # that fails keeps its log with the exit status, and the table shows it as failed.
+# The mirror reads device currents by their schematic names, so it runs on the schematic.
 .SECONDEXPANSION:
 build/crossings/%.log: $(CROSS_INPUTS) benches/$$(firstword $$(subst /, ,$$*)).sp
 	@mkdir -p $(@D)
 	signoff sim $(CROSS_CONFIG) $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) --samples 0 -j 1 \
+		$(if $(filter mirror/%,$*),--schematic) \
 		--out build/crossings/$* > $@.part 2>&1 || echo "signoff sim exit status $$?" >> $@.part
 	mv $@.part $@
 
@@ -91,6 +101,13 @@ plots:
 	$(PYTHON) tools/plots.py slots $(RUN)/slots/typ -o doc/slots_typ.png --title "slots bench, typ, line and bank extracted"
 	$(PYTHON) tools/plots.py tuning typ=$(RUN)/sweep/typ slow_cold=$(RUN)/sweep/slow_cold \
 		fast_hot=$(RUN)/sweep/fast_hot -o doc/tuning.png --title "sweep bench, line and bank extracted"
+	$(PYTHON) tools/plots.py burst $(RUN)/sweep/typ -o doc/burst_typ.png --title "sweep bench, typ, line and bank extracted"
+	$(PYTHON) tools/plots.py swing $(RUN)/sweep/slow_cold -o doc/swing_slow_cold.png \
+		--title "sweep bench, slow_cold, line and bank extracted"
+
+# datasheet tables and plots from the last signoff run
+datasheet: plots
+	$(PYTHON) tools/datasheet.py build/signoff/putpulse -o doc/datasheet_figures.rst
 
 signoff: build
 	signoff run $(CONFIG)

@@ -179,19 +179,19 @@ output edges below, in ps after the rising edge of the clk source. At every corn
 each output made exactly its table edges over three slots and nothing else, and a
 strobe 8 ns after the clk edge at slow_cold gave the same edges within 3 ps.
 
-===========================  =====  =========  ========
-edge                         typ    slow_cold  fast_hot
-===========================  =====  =========  ========
-gated clk                    250    345        193
-bias_en rise at c0           608    898        458
-clear rise at c0, fall at c1 650,   975,       478,
-                             539    789        407
-fire rise at c1              582    858        436
-launch rise at c2            579    851        433
-bias_en and fire fall at c3  614,   884,       466,
-                             576    829        431
-launch fall at c4            567    813        425
-===========================  =====  =========  ========
+==============================  =====  =========  ========
+edge                            typ    slow_cold  fast_hot
+==============================  =====  =========  ========
+gated clk                       250    345        193
+bias_en rise at c0              608    898        458
+clear rise at c0                650    975        478
+clear fall at c1                539    789        407
+fire rise at c1                 582    858        436
+launch rise at c2               579    851        433
+bias_en fall at c3              614    884        466
+fire fall at c3                 576    829        431
+launch fall at c4               567    813        425
+==============================  =====  =========  ========
 
 The sequencer took 2.02 pJ a slot at typ in that bench, and it leaks 86 nA in pd at
 fast_hot (``pd``, fast_hot), the largest single share after the line and tapers.
@@ -513,6 +513,14 @@ code 8 (high range, typ) reads the same fc within 0.04% and the same 12 cycles a
 a 10 ps limit. A 50 ps limit at the default trtol lost the first cycle, so the limit
 is kept in every burst deck.
 
+On the extracted core a burst at range 1 code 8 (typ, the sweep's deck cut to that
+code) took 38.7 s of wall time with ngspice's default sparse solver and 33.4 s with
+KLU, of which about 10 s is loading the kit. Both gave the same fc (9.182 GHz), swing
+and bin below 2 GHz within 1e-9, and bw10 within 1 kHz. KLU is therefore set for every
+simulation in ``[spice]`` of both configurations. With it the slots bench at typ
+printed the same figures as before (12 cycles, zero_vpp_mv 1.657, settle_error_pct
+0.414, ``signoff sim ... slots --corner typ``), and the core bench at typ 0 reversals.
+
 Drawn core and its first extraction
 -----------------------------------
 
@@ -622,8 +630,185 @@ slow_cold and 0.911% at fast_hot, against 2.469% and 1.321% before. At fast_hot 
 burst runs fast rather than slow (vbn 1.1 mV high and vbp 2.9 mV low at the launch), so
 that corner now sets the margin, at about a tenth of the row.
 
+Sequencer flow
+~~~~~~~~~~~~~~
+
+The kit's stock OpenROAD-flow-scripts place and route pp_seq (``flow/run.sh`` with
+``flow/config.mk`` and ``flow/pp_seq.sdc``, ``make flow`` into ``build/flow``) on a die of
+140.64 x 139.86 um, with a core of 100.32 x 102.06 um inside the TopMetal power ring. The
+flow's synthesis gives the same 14 cells as ``make seq`` (four flops, the hand-made
+sg13g2_lgcp_1 and nine gates), and the routed block holds 24 cells besides fillers
+(399 um2, 4% of the core): three clock buffers on the gated clock, six port buffers and
+one hold delay cell on pd. The ``flow`` bench (``signoff sim signoff/putpulse.toml flow
+--corner typ --samples 0 --out /work/runs/fill/r2``, slow and fast Liberty, 5% derate,
+routed and extracted, every rule of the flow's KLayout deck on the filled GDS) gave
+violations = 0, setup_slack_ns = 7.3482 and hold_slack_ns = 0.1451. The worst hold is the counter's flop to flop path at fast. The clock gate's own
+check on strobe (DR6), with strobe 0.1 ns after the clk edge through a port buffer and
+the OR3, holds by 0.199 ns at fast, and its setup with strobe at 8 ns by 7.648 ns at
+slow. After the tree, pd's removal checks at the four flops fell 1 ps short of the 50 ps
+hold margin, since the gated edge reaches the flops 0.22 ns after clk at fast, and the
+repair put one delay cell on pd (0.298 ns left).
+
+Traps met, with their fixes:
+
+- The clock gate is kept by set_dont_touch (the platform lists it in DONT_USE_CELLS),
+  and global_connect skips a dont_touch instance (ODB-0383): its VDD and VSS were left
+  unconnected in the database. ``flow/connect_clock_gate.tcl`` (POST_PDN_TCL) connects
+  them with dont_touch lifted for that moment, and the final checks fail on an
+  unconnected pin of the gate.
+- The flow's KLayout deck (``make drc``) reports 15 items on the bare block, all of them
+  density rules, so ``flow/run.sh`` fills a copy of the final GDS (``6_final_fill.gds``)
+  with ``flow/fill_gds.py`` and runs the deck on it with its default switches. The fill is
+  described under "Density fill" below.
+- signoff refuses a command bench that never reads $SIGNOFF_NETLIST. The report reader
+  now checks that the netlist the benches simulate has the ports, flops and clock gate
+  of the flow's own synthesis, so the flow implements the simulated circuit.
+- The flow's ``make lvs`` fails as installed, so it is not run and gates nothing.
+
+Density fill
+^^^^^^^^^^^^
+
+The deck's density rules are global windows on the die's own area: Activ 35 to 55%,
+GatPoly at least 15%, Metal1 to Metal5 35 to 60% and TopMetal1 and TopMetal2 25 to 70%. The
+800 um tile rules (``tiles_stay_inside``) shrink to one tile clipped to the 140 um die,
+so on this block they are the same check with a wider window (25 to 65% for Activ and
+25 to 75% for the metals), not a rule that the block cannot meet. The bare block has the
+densities in the first column below, and fails all 15.
+
+The kit's filler (``libs.tech/klayout/tech/scripts/filler.py`` and its three
+``sg13g2_filler_*.lym`` macros) fills only the holes of EdgeSeal, which a block does not
+have, so in batch mode it adds nothing. Note also that ``filler.py`` finds the macros
+through $PDK, which names another kit in our shell. With a seal frame around the die for
+the run, the kit's patterns brought the count from 15 to 7 (second column). They are fixed
+in batch mode (the metal spacing is only asked for in the GUI), and they cannot reach the
+minimum here because the core rows take no Activ fill at all and only 1 um squares of
+Metal1. The flow's own density fill (USE_FILL with the platform's ``fill.json``) left 13
+items, since it fills only the metals and adds no Metal1 here, and the kit's patterns run
+after it still left 7, with Metal2 to Metal5 at 33 to 35%.
+
+``flow/fill_gds.py`` therefore keeps the kit's TopMetal macro, run with a temporary seal
+frame that is removed again, and fills Activ, GatPoly and Metal1 to Metal5 itself. It lays
+squares of 4.4 or 4.8, 2 and 1 um at the spacings of the kit's fill rules on the free
+places, spread evenly until the layer reaches 45% (Activ), 18% (GatPoly) or 47% (metals).
+GatPoly fill covers every other large Activ square with 0.2 um to spare, so these dummy
+gates meet the 0.18 um end cap. All fill stays 1 um inside the die edge so that an
+abutting block keeps its fill spacing. The fill is on the filler datatype (22) in cells
+``PP_*_FILL`` and ``TM*_FILL_CELL`` of the GDS only, so it is not in the flow's extraction
+or its slack figures.
+
+=========  ========  ===========  ==============
+Layer      Bare      Kit filler   fill_gds.py
+=========  ========  ===========  ==============
+Activ      11.71%    29.17%       41.40%
+GatPoly    12.02%    22.59%       17.99%
+Metal1     8.53%     19.54%       42.62%
+Metal2     1.05%     33.37%       47.00%
+Metal3     0.58%     28.78%       47.00%
+Metal4     0.50%     31.73%       47.00%
+Metal5     1.10%     30.58%       47.00%
+TopMetal1  17.55%    32.80%       31.28%
+TopMetal2  17.32%    30.28%       29.52%
+Items      15        7            0
+=========  ========  ===========  ==============
+
+The densities are of the routed layout of run ``/work/runs/fill/r2`` (its ``6_final.gds``,
+and ``fill.log`` for the last column). The kit filler column comes from the kit's three
+macros run by hand on that same GDS, with the seal frame on the die edge. With ``fill_gds.py``, the ``flow``
+bench (``signoff sim signoff/putpulse.toml flow --corner typ --samples 0 --out
+/work/runs/fill/r2``) counts all 77 checks of the minimal deck and gives violations = 0,
+setup_slack_ns = 7.3482 and hold_slack_ns = 0.1451, the same slack as before since the
+fill comes after the flow's timing. The filled GDS of that run is also clean on all 511
+checks of the platform's maximal deck (``sg13g2_maximal.lydrc``, filler rules included),
+which was run once by hand and is not part of the bench. The fill and the deck add about
+10 s to the bench, which takes about 70 s in all.
+
+Sequencer verification
+----------------------
+
+Sequencer testbench
+~~~~~~~~~~~~~~~~~~~
+
+``benches/seq_tb.sv`` runs ``rtl/pp_seq.sv`` in Icarus (``iverilog -g2012``) with the
+kit's own Verilog of ``sg13g2_lgcp_1``, and drives ``model/pp_model.sv`` from the
+sequencer's bias_en, clear, fire and launch and from its own data, code, band and pd.
+The clock runs at 62.4 MHz (16.026 ns). Every input changes either in the clk edge's
+own time step or 0.1 to 8 ns after it. The kit's cell Verilog has no delay, so a flop
+that samples strobe on the gated clock would still read it at the clk edge and pass.
+``benches/seq_tb.sdf`` therefore gives the clock gate a 0.15 ns lag (DR6 gives 0.14 to
+0.17 ns), and the bench checks that lag on every gated edge.
+
+The bench keeps its own reference of the slot from clk, strobe and pd alone, and
+compares the sequencer and the model with it on every falling clk edge. Each failed
+check is printed with its time, and the run ends with ``failures = N``.
+
+=====================================  ===================================================
+check                                  expected
+=====================================  ===================================================
+outputs after each gated edge          c0 bias_en and clear rise, c1 clear falls and fire
+                                       rises, c2 launch rises, c3 bias_en and fire fall,
+                                       c4 launch falls, c5 idle
+gated edges                            exactly one on each of c0 to c5, none in idle or pd,
+                                       each 0.1 to 0.3 ns after the clk edge
+output timing                          every change within 1 ns of a clk edge or a pd edge,
+                                       and at most one change per output and edge
+strobe timing                          c0 on the clk edge after strobe rises, for strobe in
+                                       the edge's own time step and 8 ns after it
+strobe while busy                      a second strobe at c0 to c4 starts no slot and leaves
+                                       the running one unchanged
+pd entry mid-slot                      all outputs low in the same time step, the gate shut
+pd exit                                bias_en high at once and held until the next slot's c3
+data, code and band                    changed only while the sequencer is idle
+bursts                                 one model burst for every one-bit slot, starting one
+                                       latency (1.5 ns) after launch, none for a zero bit
+model errors                           none, which includes no launch before the bias has
+                                       settled and no launch falling while fire is high
+=====================================  ===================================================
+
+The directed part runs 37 slots, 6 of them broken by pd at c0 to c4, and sends 28
+bursts. It includes strobe pulses rising at c1 to c4, a strobe held for two cycles,
+back-to-back slots with the second strobe at c5, a pd pulse shorter than one clk cycle,
+data changes at the strobe's own edge, and code and range changes between slots.
+
+The PRF run sends 10,000 slots, one a microsecond on the first clk edge after each
+microsecond mark. A fixed-seed xorshift stream picks each bit, the strobe's offset
+after its edge (a quarter of them in the edge's own time step) and, in three gaps out
+of eight, a new code or range. The model's STEP_PS is raised to 10 ps for this run.
+
+The reset test (``benches/seq_reset_tb.sv``) runs the clock on unknown flops, asserts
+pd mid-cycle, and then releases it with the clock running and no strobe. It counts the
+outputs that are still X or Z at either point and prints ``unknown_outputs = N``.
+
+The ``seqbench`` command bench (``benches/seqbench.sh``) runs the directed part, the PRF
+run and the reset test on the RTL. It also runs the directed part and the reset test on
+the cell netlist that signoff hands it, turned into structural Verilog by
+``tools/seq_verilog.py``, so the synthesised sequencer of the transistor benches is
+checked too. ``make seqbench`` runs it. The figures below come from ``signoff sim
+signoff/putpulse.toml seqbench --corner typ --samples 0 --out /work/runs/seq/final``,
+with the RTL and the cell netlist in Icarus and the real-number model, and no
+transistors.
+
+========================================  ==========
+figure (seqbench, Icarus)                 value
+========================================  ==========
+failures (RTL and cell netlist)           0
+unknown_outputs (RTL and cell netlist)    0
+PRF slots                                 10,000
+PRF bursts                                5,068
+PRF run, CPU time                         14.5 s
+whole bench, wall time                    16 s
+========================================  ==========
+
+The planted fault ``tests/faults/seq_fire_late.patch`` decodes fire from count[1]
+alone, so fire falls with launch at c4. In ``signoff run signoff/putpulse.toml --only
+faults`` the patched copy printed ``failures = 10064`` (the clean copy's side of that
+run was stopped before it finished). ``tests/test_seqbench.py`` plants three more slips in copies of
+the RTL (launch a cycle early, fire falling after launch, a counter that leaves idle
+only on a sampled strobe) and a flop without reset. The bench catches each of them.
+The last slip passes when strobe comes late in the cycle and fails only for a strobe
+in the clk edge's own time step, which is the case that DR6 describes.
+
 Real-number model
-~~~~~~~~~~~~~~~~~
+-----------------
 
 ``model/pp_model.sv`` sends each burst as 24 windows of one cell delay d, pulling ant
 down first, and starts the first window one latency after the launch edge:
