@@ -56,7 +56,7 @@ gated clk edge   action
 ===============  ===============================================================================
 c0               bias_en rises, the keeper centres the output node, clear closes the range switches
 c1               clear falls and fire rises, so the stack footer and header close
-c2               launch rises, and the burst leaves ant about 2 ns later
+c2               launch rises, and the first window opens about 0.3 ns later
 c3               bias_en and fire fall, so the stacks are cut off
 c4               launch falls, and the line and tapers return with the node isolated
 c5               the counter returns to idle, and the clock gate closes
@@ -146,8 +146,9 @@ Known limits
   so the band's top edge is covered only within the allowed gap.
 * The return edge leaves 3 to 9 mV at ant when launch falls, against a 5 mV design
   target.
-* At the crossing of ss, 1.32 V and worst-case capacitors (schematic run, before the
-  drawn core) a 410 MHz hole opens between the ranges.
+* At the crossing of ss, 1.08 V and best-case capacitors the top code reaches 7.79 GHz
+  and the swing 85 mV, and at 1.32 V the return edge reads up to 8.8 mV
+  (``doc/crossings.rst``, extracted line and bank).
 * The 200 mV swing stretch goal is out of reach by sizing.
 * Envelope shaping for the channel mask and PPM symbols are not part of this IP.
 

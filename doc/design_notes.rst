@@ -759,7 +759,7 @@ pd entry mid-slot                      all outputs low in the same time step, th
 pd exit                                bias_en high at once and held until the next slot's c3
 data, code and band                    changed only while the sequencer is idle
 bursts                                 one model burst for every one-bit slot, starting one
-                                       latency (1.5 ns) after launch, none for a zero bit
+                                       latency (LATENCY_PS) after launch, none for a zero bit
 model errors                           none, which includes no launch before the bias has
                                        settled and no launch falling while fire is high
 =====================================  ===================================================
