@@ -409,6 +409,17 @@ shared the machine, took: sweep at typ 439 s (32 bursts), slots 457 to 593 s, po
 147 s and change 1034 s. The longest run bounds the CI run, so it is the slots bench
 at slow_cold or fast_hot.
 
+On the extracted core, with the model bench, the sequencer bench, the flow and four
+planted faults, the CI run on a clean clone of commit 42c029a took about 70 minutes.
+``signoff run signoff/putpulse.toml`` took 4115 s: 2912 s for the rows (the sweep,
+slots and model benches at three corners, power, pd, 30 code8 samples, seqbench and
+flow, all side by side with ``core.toml``), then 1202 s for its two faults, almost all
+of it the sweep of ``range_cap_halved`` at three corners. ``signoff/core.toml`` took
+2267 s beside it (core bench 1187 s, its faults 1079 s). The model bench is the
+largest addition. It needs 32 transistor bursts of its own at each corner, and took
+20 to 23 minutes of CPU a corner in ``signoff sim`` runs on the shared machine. The run
+misses the 30-minute aim, and ``ci_time`` in ``signoff/pending`` keeps it open.
+
 First cut: the NAND combiner
 ----------------------------
 

@@ -15,6 +15,14 @@ unit = "MHz"
 about = "widest gap"
 
 [[spec]]
+name = "fc_sigma_low"
+figure = "code8.fc_low_ghz"
+max = 0.03
+samples = 30
+statistic = "sigma/mean"
+about = "fc sigma"
+
+[[spec]]
 name = "model_agreement"
 figure = "model.fc_error_pct"
 max = 3
@@ -33,6 +41,7 @@ def write_run(root, values_csv=None):
         lines = ["row,where,value,unit,netlist"]
         lines += [f"tuning_gap,{corner},{value},MHz,extracted" for corner, value in VALUES.items()]
         lines += [f"model_agreement,{corner},{index + 1}.5,%,extracted" for index, corner in enumerate(VALUES)]
+        lines.append('fc_sigma_low,"typ, sigma/mean of 30 samples",0.0082,,extracted')
         values_csv = "\n".join(lines) + "\n"
     (spec / "values.csv").write_text(values_csv)
     (spec / "table.md").write_text(
@@ -67,6 +76,8 @@ def test_values_land_in_their_corner(tmp_path):
     model = next(line for line in text.splitlines() if line.startswith("model_agreement"))
     assert model.split()[5:8] == ["1.5", "2.5", "3.5"]
     assert "model against" in model and model.rstrip().endswith("failed")
+    sigma = next(line for line in text.splitlines() if line.startswith("fc_sigma_low"))
+    assert "0.0082" in sigma and sigma.split().count("0.0082") == 1
     assert "slot" in text and "28" in text
 
 

@@ -36,9 +36,11 @@ Every row of the specification simulates their extraction, with the rest as sche
 
 pp_line and pp_bank are simulated from the extraction of their drawn layout (wire
 capacitance), and the other blocks from their schematics with junction areas and wire
-estimates. The figures are from `signoff run signoff/putpulse.toml` on the design as committed
-(bank units 1u long), with `signoff/core.toml` run beside it, and the block
-figures from `make blocks_doc` (`doc/blocks.rst`).
+estimates. The figures are from the CI run (`bash .ci/run` on a clean clone of commit 42c029a),
+which runs `signoff run` on `signoff/putpulse.toml` and `signoff/core.toml` side by
+side, and the block figures from `make blocks_doc` (`doc/blocks.rst`). The datasheet,
+`doc/datasheet.rst`, gives every row at each corner with the energy and power-down
+ledgers and the model's parameters.
 
 | figure | value (typ, slow_cold, fast_hot unless named) | limit | bench |
 |---|---|---|---|
@@ -58,13 +60,18 @@ figures from `make blocks_doc` (`doc/blocks.rst`).
 | fc sigma/mean at code 8, 30 samples, typ | 0.82% low range, 0.76% high range | at most 3% | code8, met |
 | code steps where the drawn line's mean cell delay does not fall | 0 at each corner | none | core (core.toml), met |
 | top code at slow_cold | 7.74 GHz | 8.1 GHz, design target | sweep, unmet |
-| spec check time of putpulse.toml | 2247 s, beside core.toml and other runs on 8 cores | 30 minutes for CI | |
+| model fc against the transistors, all 32 codes | 0.91, 0.57, 0.91% | at most 3% | model, met |
+| sequencer bench failures and unknown outputs after reset | 0 and 0 (10,000-slot PRF run included) | none | seqbench, met |
+| flow violations, setup and hold slack (slow and fast Liberty, 5% derate) | 0, 7.348 ns, 0.145 ns | none, at least 0 | flow, met |
+| CI wall time on 8 cores | about 70 minutes: putpulse.toml 4115 s (spec 2912 s, faults 1202 s) beside core.toml 2267 s | 30 minutes | unmet |
 
 ![v(ant) over the slots bench at typ](doc/slots_typ.png)
 
 ![fc against code, both ranges, three corners](doc/tuning.png)
 
-The plots are made by `tools/plots.py` (`make plots`) from the last signoff run.
+![one burst at typ and its spectrum](doc/burst_typ.png)
+
+The plots are made by `tools/plots.py` (`make plots`) from the CI run's folders.
 
 `signoff/pending` lists every open item with its reason, `doc/design_notes.rst` the
 runs that the design rests on, and `doc/blocks.rst` the block bench at the three
