@@ -3,18 +3,20 @@
 // Model bench in Icarus: one isolated burst at each code of both ranges, sequenced as in a
 // slot, with ant written at 1 ps steps over the same 6.2 ns span as the transistor sweep.
 
+// model/model_bench.py sets every parameter from its fit at the corner, so the zero
+// defaults are placeholders only.
 module model_tb #(
-    parameter real T0_LOW_PS      = 32.73,
-    parameter real K_LOW_PSUA     = 669.8,
-    parameter real T0_HIGH_PS     = 25.67,
-    parameter real K_HIGH_PSUA    = 436.3,
-    parameter real I_BASE_UA      = 10.291,
-    parameter real I_STEP_UA      = 0.6438,
-    parameter real D_SHORT_PS     = 47.35,
-    parameter real SWING_SHORT_MV = 119.2,
-    parameter real D_LONG_PS      = 97.60,
-    parameter real SWING_LONG_MV  = 194.9,
-    parameter real LATENCY_PS     = 279.4
+    parameter real T0_LOW_PS      = 0.0,
+    parameter real K_LOW_PSUA     = 0.0,
+    parameter real T0_HIGH_PS     = 0.0,
+    parameter real K_HIGH_PSUA    = 0.0,
+    parameter real I_BASE_UA      = 0.0,
+    parameter real I_STEP_UA      = 0.0,
+    parameter real D_SHORT_PS     = 0.0,
+    parameter real SWING_SHORT_MV = 0.0,
+    parameter real D_LONG_PS      = 0.0,
+    parameter real SWING_LONG_MV  = 0.0,
+    parameter real LATENCY_PS     = 0.0
 );
 
     localparam real CLOCK_PS = 16025.6;

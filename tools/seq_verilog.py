@@ -2,12 +2,13 @@
 """Write the sequencer's SPICE subcircuit of kit cells as a structural Verilog module."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import seq_spice  # noqa: E402
+
 SUPPLY_PINS = {"VDD", "VSS"}
 SUPPLY_PORTS = {"vdd", "vss"}
 PLAIN = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*$")
@@ -111,10 +112,9 @@ def main(argv=None):
 
     try:
         cards = read_cards(args.netlist)
-        kit = args.kit or (Path(os.environ["PDK_ROOT"]) / KIT_SPICE if os.environ.get("PDK_ROOT") else None)
-        kit_pins = subckt_pins(read_cards(kit)) if kit else {}
+        kit_pins = seq_spice.read_kit_pins(args.kit or seq_spice.kit_spice_path())
         lines = convert(cards, kit_pins, args.top, args.inputs.split())
-    except NetlistError as error:
+    except (NetlistError, seq_spice.NetlistError) as error:
         print(f"seq_verilog: error: {error}", file=sys.stderr)
         return 1
 
