@@ -651,7 +651,7 @@ flow's synthesis gives the same 14 cells as ``make seq`` (four flops, the hand-m
 sg13g2_lgcp_1 and nine gates), and the routed block holds 24 cells besides fillers
 (399 um2, 4% of the core): three clock buffers on the gated clock, six port buffers and
 one hold delay cell on pd. The ``flow`` bench (``signoff sim signoff/putpulse.toml flow
---corner typ --samples 0 --out /work/runs/fill/r2``, slow and fast Liberty, 5% derate,
+--corner typ --samples 0``, slow and fast Liberty, 5% derate,
 routed and extracted, every rule of the flow's KLayout deck on the filled GDS) gave
 violations = 0, setup_slack_ns = 7.3482 and hold_slack_ns = 0.1451. The worst hold is the counter's flop to flop path at fast. The clock gate's own
 check on strobe (DR6), with strobe 0.1 ns after the clk edge through a port buffer and
@@ -722,11 +722,10 @@ TopMetal2  17.32%    30.28%       29.52%
 Items      15        7            0
 =========  ========  ===========  ==============
 
-The densities are of the routed layout of run ``/work/runs/fill/r2`` (its ``6_final.gds``,
+The densities are of the routed layout of that ``flow`` run (its ``6_final.gds``,
 and ``fill.log`` for the last column). The kit filler column comes from the kit's three
 macros run by hand on that same GDS, with the seal frame on the die edge. With ``fill_gds.py``, the ``flow``
-bench (``signoff sim signoff/putpulse.toml flow --corner typ --samples 0 --out
-/work/runs/fill/r2``) counts all 77 checks of the minimal deck and gives violations = 0,
+bench (``signoff sim signoff/putpulse.toml flow --corner typ --samples 0``) counts all 77 checks of the minimal deck and gives violations = 0,
 setup_slack_ns = 7.3482 and hold_slack_ns = 0.1451, the same slack as before since the
 fill comes after the flow's timing. The filled GDS of that run is also clean on all 511
 checks of the platform's maximal deck (``sg13g2_maximal.lydrc``, filler rules included),
@@ -794,7 +793,7 @@ run and the reset test on the RTL. It also runs the directed part and the reset 
 the cell netlist that signoff hands it, turned into structural Verilog by
 ``tools/seq_verilog.py``, so the synthesised sequencer of the transistor benches is
 checked too. ``make seqbench`` runs it. The figures below come from ``signoff sim
-signoff/putpulse.toml seqbench --corner typ --samples 0 --out /work/runs/seq/final``,
+signoff/putpulse.toml seqbench --corner typ --samples 0``,
 with the RTL and the cell netlist in Icarus and the real-number model, and no
 transistors.
 
@@ -846,8 +845,8 @@ points are the burst swing at range 0 code 0 and range 1 code 15, the two ends o
 delay range, and the latency is the launch edge to the rise of g0 (which opens the first
 window), averaged over the same two bursts. The fc comparison uses neither.
 
-The parameters of the three corners, from the ``model`` runs typ2, slow_cold1 and
-fast_hot1 with the line and bank extracted, are:
+The parameters of the three corners, from ``signoff sim signoff/putpulse.toml model`` at
+each corner with the line and bank extracted, are:
 
 =================================  =========  ==========  =========
 parameter                          typ        slow_cold   fast_hot
@@ -873,13 +872,15 @@ and below it at codes 0 and 15, by at most 0.26 ps.
 
 The agreement over all 32 codes, from the same runs, is:
 
-==========  ==========  ============  ===============  ================
-corner      run         fc_error_pct  worst code       smallest error
-==========  ==========  ============  ===============  ================
-typ         typ2        0.915         range 0 code 5   0.057%
-slow_cold   slow_cold1  0.570         range 0 code 8   0.311%
-fast_hot    fast_hot1   0.907         range 0 code 7   0.032%
-==========  ==========  ============  ===============  ================
+==========  ============  ===============  ================
+corner      fc_error_pct  worst code       smallest error
+==========  ============  ===============  ================
+typ         0.915         range 0 code 5   0.057%
+slow_cold   0.570         range 0 code 8   0.311%
+fast_hot    0.907         range 0 code 7   0.032%
+==========  ============  ===============  ================
+
+The CI run of commit 42c029a printed the same fc_error_pct at each corner.
 
 The model is fast at every code. At the two ends of the delay range, 1/(2 d) from the law
 bench lies 0.49 to 0.63% above the burst's fc at all three corners (for example 5.123

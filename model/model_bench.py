@@ -55,6 +55,12 @@ def code_name(band, code):
 
 # Decks
 
+def kit_root():
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"])
+
+
 def subckt_names(lines):
     names = set()
     for line in lines:
@@ -94,7 +100,7 @@ def assemble(title, body, header, netlist, control=()):
     # The netlist's cells (extracted or schematic) replace the project's own copies.
     cells = Path(netlist).read_text().splitlines()
     defined = subckt_names(cells)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    kit = kit_root() / STDCELLS
     stdcells = drop_subckts(kit.read_text().splitlines(), defined)
     defined |= subckt_names(stdcells)
 
@@ -166,7 +172,7 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|interrupted 
 
 def spiceinit(folder):
     # A command bench gets no start-up file from signoff, so the kit's OSDI models are loaded here.
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    kit = kit_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
     models = sorted(kit.glob("*.osdi"))
     if not models:
         raise BenchError(f"{kit}: no OSDI models")

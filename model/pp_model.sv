@@ -8,7 +8,7 @@
 // the circuit could not turn into a clean burst is counted in errors.
 
 module pp_model #(
-    // Defaults are the typ fit of the model bench (run typ2, line and bank extracted).
+    // Defaults are the typ fit of the model bench (line and bank extracted).
     // The bench passes each corner its own fit.
 
     // delay law of each range, d = t0 + k/I
