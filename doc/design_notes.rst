@@ -810,8 +810,8 @@ whole bench, wall time                    16 s
 
 The planted fault ``tests/faults/seq_fire_late.patch`` decodes fire from count[1]
 alone, so fire falls with launch at c4. In ``signoff run signoff/putpulse.toml --only
-faults`` the patched copy printed ``failures = 10064`` (the clean copy's side of that
-run was stopped before it finished). ``tests/test_seqbench.py`` plants three more slips in copies of
+faults`` the patched copy printed ``failures = 10064``, and the faults check of the CI
+run of commit 42c029a caught it. ``tests/test_seqbench.py`` plants three more slips in copies of
 the RTL (launch a cycle early, fire falling after launch, a counter that leaves idle
 only on a sampled strobe) and a flop without reset. The bench catches each of them.
 The last slip passes when strobe comes late in the cycle and fails only for a strobe
@@ -899,3 +899,13 @@ about half the time (scratch runs).
 
 A corner takes 20 to 23 minutes of CPU on the shared machine, about 5 minutes for the
 law and 15 to 18 for the bursts, with one ngspice process at a time.
+
+Failures met on the way:
+
+* The first typ run stopped on ngspice's "singular matrix" warning for a noise node
+  (``#NOI``) of a PSP device, which the burst decks print at every operating point and
+  which leaves the run sound. The bench now stops on errors, a too-small time step, an
+  abort or a missing vector, not on that warning.
+* The mirror bench failed at all four crossings on the extraction, because it reads the
+  diode and starver currents by their schematic device names and extraction renumbers
+  the devices. ``make crossings`` now runs the mirror with ``--schematic``.
