@@ -2,6 +2,10 @@
 
 .include benches/burst_tb.sp
 
+* Only fc is read here. At the default trtol of 7 a burst takes about 30% less CPU than
+* at the burst benches' trtol = 1 and reads fc within 3 MHz of it (doc/design_notes.rst).
+.option trtol=7
+
 .control
 optran 1 1 1 1n 1u 0
 save v(ant)

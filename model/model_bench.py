@@ -14,11 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import burst  # noqa: E402
+from spice_runs import RunError as BenchError, assemble, chunks, ngspice  # noqa: E402,F401
 
 LAW_DECK = "benches/model_law.sp"
-SWEEP_DECK = "benches/model_sweep.sp"
+SWEEP_DECK = "benches/sweep.sp"
 MODEL_SOURCES = ["model/pp_model.sv", "model/model_tb.sv"]
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 RANGES = (0, 1)
 CODES = tuple(range(16))
@@ -29,6 +29,11 @@ NAMES = {0: "low", 1: "high"}
 # the two ends of the delay range, where the swing points are taken
 LONG = (0, 0)
 SHORT = (1, 15)
+
+# ngspice runs at once: the law of each range and the bursts in three chunks, each
+# about three minutes alone at typ (doc/design_notes.rst)
+BURST_RUNS = 3
+FC_TRTOL = 7
 
 PARAMETERS = [
     ("T0_LOW_PS", "t0_low_ps"),
@@ -45,69 +50,11 @@ PARAMETERS = [
 ]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def code_name(band, code):
     return f"r{band}_c{code:02d}"
 
 
 # Decks
-
-def kit_root():
-    if not os.environ.get("PDK_ROOT"):
-        raise BenchError("PDK_ROOT is not set")
-    return Path(os.environ["PDK_ROOT"])
-
-
-def subckt_names(lines):
-    names = set()
-    for line in lines:
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt":
-            names.add(fields[1].lower())
-    return names
-
-
-def drop_subckts(lines, names):
-    kept, skipping = [], False
-    for line in lines:
-        fields = line.split()
-        keyword = fields[0].lower() if fields else ""
-        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() in names:
-            skipping = True
-        if not skipping:
-            kept.append(line)
-        if skipping and keyword == ".ends":
-            skipping = False
-    return kept
-
-
-def expand(path):
-    # inline the project's .include chain, since ngspice runs in the run folder
-    lines = []
-    for line in (ROOT / path).read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".include":
-            lines += expand(fields[1].strip("\"'"))
-        else:
-            lines.append(line)
-    return lines
-
-
-def assemble(title, body, header, netlist, control=()):
-    # The netlist's cells (extracted or schematic) replace the project's own copies.
-    cells = Path(netlist).read_text().splitlines()
-    defined = subckt_names(cells)
-    kit = kit_root() / STDCELLS
-    stdcells = drop_subckts(kit.read_text().splitlines(), defined)
-    defined |= subckt_names(stdcells)
-
-    lines = [line for line in drop_subckts(expand(body), defined) if line.strip().lower() != ".end"]
-    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", *stdcells, *lines,
-                      *control, ".end", ""])
-
 
 def diode_devices(netlist):
     # Fingers of the vbn diode's top device: gate on vbn, one diffusion on dn. Extraction
@@ -132,69 +79,56 @@ def diode_devices(netlist):
     return devices
 
 
-def law_control(devices):
-    # The bank does not see the range, so its current is taken once a code.
+def law_control(devices, band, currents):
+    # The bank does not see the range, so its current is taken once a code, in one chunk only.
     probe = " + ".join(f"abs(@n.xbank.{device}.nsg13_lv_nmos[ids])" for device in devices)
     taps = " ".join(f"v(x{index})" for index in range(CELLS + 1))
     codes = " ".join(str(code) for code in LAW_CODES)
-    return [
-        ".control",
-        "set num_threads=1",
-        "optran 1 1 1 1n 1u 0",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {taps}",
+    lines = [".control", "set num_threads=1", "optran 1 1 1 1n 1u 0", "set wr_singlescale", "set wr_vecnames",
+             f"save {taps}"]
+    if currents:
+        lines += [
+            f"foreach c {codes}",
+            "  alterparam code=$c",
+            "  reset",
+            "  op",
+            f"  let ibank = ({probe})*1e6",
+            "  echo \"ibank_c{$c}_ua = $&ibank\"",
+            "  destroy all",
+            "end",
+        ]
+    return lines + [
+        f"alterparam band={band}",
         f"foreach c {codes}",
         "  alterparam code=$c",
         "  reset",
-        "  op",
-        f"  let ibank = ({probe})*1e6",
-        "  echo \"ibank_c{$c}_ua = $&ibank\"",
+        "  tran 5p 6n",
+        f"  wrdata law_r{band}_c{{$c}}.txt {taps}",
         "  destroy all",
-        "end",
-        f"foreach r {' '.join(str(band) for band in RANGES)}",
-        f"  foreach c {codes}",
-        "    alterparam band=$r",
-        "    alterparam code=$c",
-        "    reset",
-        "    tran 5p 6n",
-        f"    wrdata law_r{{$r}}_c{{$c}}.txt {taps}",
-        "    destroy all",
-        "  end",
         "end",
         ".endc",
     ]
 
 
-FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|interrupted due to error|no such vector|"
-                   r"unable to find definition|can't evaluate", re.IGNORECASE)
-
-
-def spiceinit(folder):
-    # A command bench gets no start-up file from signoff, so the kit's OSDI models are loaded here.
-    kit = kit_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    models = sorted(kit.glob("*.osdi"))
-    if not models:
-        raise BenchError(f"{kit}: no OSDI models")
-    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in models)]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
-
-
-def ngspice(deck, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
-    log = Path(folder) / f"{name}.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=spiceinit(folder),
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice {path.name} exited with {result.returncode}, see {log}")
-    fatal = [line for line in text.splitlines() if FATAL.search(line)]
-    if fatal:
-        raise BenchError(f"ngspice {path.name}: {fatal[0].strip()} (see {log})")
-    return text
+def burst_control(pairs):
+    # Only fc is compared, and at the default trtol of 7 a burst takes about 30% less CPU
+    # and gives fc within 3 MHz of the sweep's trtol = 1 (doc/design_notes.rst). The two
+    # ends keep trtol = 1, since their swing shapes the model's envelope.
+    lines = [".control", "optran 1 1 1 1n 1u 0", "set wr_singlescale", "set wr_vecnames",
+             "save v(ant) v(launch) v(xdut.g0)"]
+    for band, code in pairs:
+        name = code_name(band, code)
+        lines += [
+            f"alterparam band={band}",
+            f"alterparam code={code}",
+            "reset",
+            f"option trtol={1 if (band, code) in (LONG, SHORT) else FC_TRTOL}",
+            "tran 10p 11n 4.8n 20p",
+            f"wrdata burst_{name}.txt v(ant)",
+            f"wrdata edges_{name}.txt v(launch) v(xdut.g0)",
+            "destroy all",
+        ]
+    return lines + [".endc"]
 
 
 # Records
@@ -311,15 +245,17 @@ def worst(relative):
 
 # Bench stages
 
-def simulate_law(folder, header, netlist):
+def simulate(folder, header, netlist):
+    # law of each range and the bursts in chunks, all at once; returns the log with the bank currents
     devices = diode_devices(netlist)
-    deck = assemble("model law: line and bank at the law's codes", LAW_DECK, header, netlist, law_control(devices))
-    return ngspice(deck, folder, "law")
-
-
-def simulate_bursts(folder, header, netlist):
-    deck = assemble("model sweep: 32 isolated bursts", SWEEP_DECK, header, netlist)
-    ngspice(deck, folder, "sweep")
+    decks = [(f"law_r{band}", assemble(f"model law: line and bank, range {band}", LAW_DECK, header, netlist,
+                                       law_control(devices, band, currents=band == RANGES[0])))
+             for band in RANGES]
+    pairs = [(band, code) for band in RANGES for code in CODES]
+    decks += [(f"sweep_{index}", assemble(f"model sweep: bursts, chunk {index}", SWEEP_DECK, header, netlist,
+                                          burst_control(chunk)))
+              for index, chunk in enumerate(chunks(pairs, BURST_RUNS))]
+    return ngspice(decks, folder)[f"law_r{RANGES[0]}"]
 
 
 def fit(folder, log, vdd):
@@ -432,9 +368,8 @@ def report(lines):
 def main():
     try:
         folder, header, netlist, vdd = environment()
-        log = simulate_law(folder, header, netlist)
+        log = simulate(folder, header, netlist)
         figures, law_lines = fit(folder, log, vdd)
-        simulate_bursts(folder, header, netlist)
         figures.update(ends(folder, vdd))
         run_model(folder, figures)
         code_lines, name, error = compare(folder)

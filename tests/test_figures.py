@@ -32,3 +32,8 @@ def test_garbled_and_missing_fail(tmp_path):
         figures.read(tmp_path / "absent")
     with pytest.raises(figures.FigureError):
         figures.read(tmp_path)
+
+
+def test_a_command_bench_prints_into_command_log(tmp_path):
+    (tmp_path / "command.log").write_text("sweep_bench: warning: r1_c15 out of band\ngap_mhz = 160.5\n")
+    assert figures.read(tmp_path)["gap_mhz"] == [160.5]

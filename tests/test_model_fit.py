@@ -161,6 +161,24 @@ def test_diode_fingers_are_found_by_their_nets(tmp_path):
         model_bench.diode_devices(empty)
 
 
+# Control sections of the runs
+
+def test_bursts_keep_trtol_1_only_at_the_swing_ends():
+    lines = model_bench.burst_control([(0, 0), (0, 1), (1, 15), (1, 14)])
+    options = [line for line in lines if line.startswith("option trtol")]
+    assert options == ["option trtol=1", "option trtol=7", "option trtol=1", "option trtol=7"]
+    assert "wrdata burst_r1_c15.txt v(ant)" in lines
+    assert "wrdata edges_r0_c00.txt v(launch) v(xdut.g0)" in lines
+
+
+def test_bank_current_is_taken_in_one_law_run_only():
+    first = "\n".join(model_bench.law_control(["x7"], 0, currents=True))
+    second = "\n".join(model_bench.law_control(["x7"], 1, currents=False))
+    assert "ibank_c" in first and "ibank_c" not in second
+    assert "alterparam band=0" in first and "alterparam band=1" in second
+    assert "wrdata law_r1_c{$c}.txt" in second
+
+
 def test_bench_fails_without_its_run_folder():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, str(ROOT / "model" / "model_bench.py")], env=environment,

@@ -1,11 +1,12 @@
-"""Figures printed as 'name = number' in a run folder's run.log and post.log."""
+"""Figures printed as 'name = number' in a run folder's run.log and post.log (a deck bench) or
+command.log (a command bench)."""
 
 import math
 import re
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 class FigureError(ValueError):

@@ -46,8 +46,9 @@ def slots(folder, output, title):
 
 def codes(folder, name):
     # one figure of every code from the sweep's printed figures
+    # the sweep is a command bench, so they are in command.log
     values = {}
-    for line in (Path(folder) / "post.log").read_text().splitlines():
+    for line in (Path(folder) / "command.log").read_text().splitlines():
         match = FIGURE.match(line.strip())
         if match and match.group(1) == name:
             values[(int(match.group(2)), int(match.group(3)))] = float(match.group(5))
