@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq layout layout_png test blocks blocks_doc sim seqbench change model flow crossings crossing-runs plots datasheet signoff ci clean
+.PHONY: all build seq layout layout_png test blocks blocks_doc sim seqbench change model steady flow crossings crossing-runs plots datasheet signoff ci clean
 
 all: build
 
@@ -62,6 +62,10 @@ change: build
 # real-number model: law fitted to the line and bank, fc against 32 transistor bursts, at one corner
 model: build
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# twelve one-bit slots in a row against a bias-on burst, at one corner, once, outside CI
+steady: build
+	signoff sim $(CONFIG) steady --corner $(CORNER) --samples 0
 
 # the sequencer's stock OpenROAD flow into build/flow, as the flow bench runs it
 flow: seq

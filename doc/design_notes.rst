@@ -417,8 +417,88 @@ flow, all side by side with ``core.toml``), then 1202 s for its two faults, almo
 of it the sweep of ``range_cap_halved`` at three corners. ``signoff/core.toml`` took
 2267 s beside it (core bench 1187 s, its faults 1079 s). The model bench is the
 largest addition. It needs 32 transistor bursts of its own at each corner, and took
-20 to 23 minutes of CPU a corner in ``signoff sim`` runs on the shared machine. The run
-misses the 30-minute aim, and ``ci_time`` in ``signoff/pending`` keeps it open.
+20 to 23 minutes of CPU a corner in ``signoff sim`` runs on the shared machine.
+
+CI time
+~~~~~~~
+
+Where a burst's CPU goes. The sweep's deck cut to range 0 code 15 at typ (line and bank
+extracted, scratch decks, one ngspice each, ``rusage`` after each transient) took 4.3 s
+to 1 ns (loading, the operating point and the clear and fire edges; the operating point
+alone 2.5 s), 7.1 s to 5 ns, 13.8 s to 6 ns, 24.3 s to 7 ns and 26.1 s to 11 ns. The
+burst itself, 5 to 7 ns, is two thirds of it, and the 4 ns before the launch and the
+4 ns after the burst together about a quarter. The burst decks hold some 1,050 PSP
+devices (bank 327 with its units and dummies, line 248, tapers 375) and 1,300 wire
+capacitors, so the plan's aim of 10 s of CPU a burst (DR10) is not met by the drawn core.
+
+trtol against fc and swing. Four codes (range 0 codes 0 and 15, range 1 codes 0 and 15)
+of the same scratch deck at typ, the transient of the sweep unchanged:
+
+=====================  ==================================  ==================================  ===============
+setting                fc (GHz)                            swing (mV)                          CPU a burst
+=====================  ==================================  ==================================  ===============
+trtol 1, 20 ps limit   5.091, 7.519, 7.323, 10.499         194.9, 157.7, 162.0, 119.2          26.8 to 28.9 s
+trtol 7, 20 ps limit   5.090, 7.516, 7.324, 10.501         182.6, 151.6, 153.2, 110.9          18.1 to 20.4 s
+trtol 3, 20 ps limit   5.092, 7.518, 7.322, 10.499         194.4, 154.9, 159.9, 117.1          about 0.75 of trtol 1
+trtol 7, 2 ps limit    --, 7.520, --, --                   --, 158.6, --, --                   about 3 times trtol 1
+=====================  ==================================  ==================================  ===============
+
+fc moves by at most 3 MHz and bw10 by at most 0.5%, but the swing reads 4 to 7% low at
+trtol 7. A parabola through the three points about each extremum (scratch script on the
+same records) brought the trtol-7 swing only to 187.3, 152.5, 157.0 and 114.4 mV, so
+the loss is in the waveform, not in the sampling of its peaks, and the sweep keeps
+trtol 1. The benches that read fc alone, code8 and the model bench's bursts, now run at
+the default trtol of 7. The model bench keeps trtol 1 at range 0 code 0 and range 1
+code 15, whose swing sets the model's envelope.
+
+Changes and their runs:
+
+* The sweep is a command bench, ``tools/sweep_bench.py``: the 32 bursts of
+  ``benches/sweep.sp`` in four ngspice runs side by side, each code from its own operating
+  point as before. ``signoff sim signoff/putpulse.toml sweep --corner typ`` took 4 min
+  3 s of wall time (15.3 CPU-minutes) and printed the same 135 figures as the CI run of
+  commit 42c029a, all within their printed digits but one bin level at 1e-5 dB.
+* The model bench runs the law of each range and its bursts in three chunks, five ngspice
+  runs side by side: ``signoff sim signoff/putpulse.toml model --corner typ`` took 3 min
+  45 s (14.7 CPU-minutes, against 20 to 23 before) and gave fc_error_pct 0.971 (0.915 at
+  trtol 1).
+* code8 at trtol 7: ``signoff sim signoff/putpulse.toml code8 --corner typ --samples 30``
+  took 2 min 57 s (20.7 CPU-minutes, 41 s a sample) and gave fc_sigma_low 0.008259 and
+  fc_sigma_high 0.007570, against 0.008216 and 0.007574 at trtol 1.
+* The benches alone at typ, as committed: slots 766 s and power 600 s of CPU, one ngspice
+  each (``signoff sim`` runs).
+
+The CI run (``bash .ci/run`` on a clean clone of commit 2b6ce58, empty HOME) took 45 min
+46 s and 325 CPU-minutes. ``core.toml`` finished last, at 2703 s: its three core benches
+took 1689 s beside the whole-circuit rows (about 7 minutes each alone), then the rerun
+of ``bank_select_crossed`` 1014 s. ``putpulse.toml`` took 2575 s: 2065 s for the rows
+and 510 s for the faults (the sweep of ``range_cap_halved`` in twelve runs). The slots
+benches start 14 minutes in, since signoff takes the rows in the order of the limits
+file and the 30 code8 samples come before them.
+
+Why 30 minutes is out of reach with these benches. The CPU of one CI run, from the single
+runs above at typ: the sweep 46 and its fault rerun 46, the model bench 44, code8 21,
+slots 38, power 10, the core bench and its fault rerun about 45, the rest about 5: some
+255 CPU-minutes alone, 325 in the CI run, where up to 20 runs share 8 cores. At full use
+that is at least 41 minutes. Two thirds of it is the 348 extracted bursts (sweep, its
+fault, the model bench and code8), each at about 26 s of CPU with the swing held by
+trtol 1, and the planted faults alone take a fifth. Meeting 30 minutes needs about a
+third less CPU, which a faster burst on the drawn core would give, not the order of the
+runs. ``ci_time`` stays in ``signoff/pending`` with this figure.
+
+A planted fault not caught once
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit e9d8ae4 printed ``fail bank_unit_misplaced: no item of lvs went from
+pass to fail``: in that run the fault's copy passed LVS. Its logs went with the run, and
+the cause was not found. The same fault was caught in the CI runs of commits 42c029a and
+2b6ce58 on clean clones, in one ``signoff run`` of a patched clone with ``--only lvs``,
+and in ten runs of a scratch configuration holding only the two cells and the core's
+two faults: as it is, with CI=true and standard input from /dev/null or closed, with
+only PATH, PDK_ROOT, CI and a missing HOME set, beside ten busy loops, and with a 3.5 GB
+file in ``build/`` so that signoff skipped large built files in its copies. Each time the copy's pp_bank read W=5 and W=7 against 4 and 8.
+``layout/core.py`` draws the same GDS from the same map on every run (no set order, no
+randomness, its output path relative to the project).
 
 First cut: the NAND combiner
 ----------------------------
@@ -837,16 +917,19 @@ parameters at one corner and compares the model with the transistors. It runs th
 line and bank with their real tapers (``benches/model_law.sp``) at codes 0, 3, 8, 12 and
 15 of both ranges, takes the vbn diode current from an operating point and the mean
 rising and falling cell delay from the 50% tap crossings, and fits I against the code
-and d = t0 + k/I of each range by least squares. It then runs the 32 isolated bursts of
-``benches/sweep.sp`` (``benches/model_sweep.sp``, the same deck with KLU), runs the model
-in Icarus with the fitted parameters, and measures fc of both with ``tools/burst.py``.
+and d = t0 + k/I of each range by least squares. It also runs the 32 isolated bursts of
+``benches/sweep.sp``, the law of each range and the bursts in three chunks as five ngspice
+runs side by side, the bursts at the default trtol of 7 but for the two swing points
+(CI time, below). It then runs the model in Icarus with the fitted parameters, and
+measures fc of both with ``tools/burst.py``.
 fc_error_pct is the largest \|fc_model / fc_transistor - 1\| over the 32 codes. The swing
 points are the burst swing at range 0 code 0 and range 1 code 15, the two ends of the
 delay range, and the latency is the launch edge to the rise of g0 (which opens the first
 window), averaged over the same two bursts. The fc comparison uses neither.
 
 The parameters of the three corners, from ``signoff sim signoff/putpulse.toml model`` at
-each corner with the line and bank extracted, are:
+each corner with the line and bank extracted, are as follows. The CI run of commit
+2b6ce58 printed the same parameters.
 
 =================================  =========  ==========  =========
 parameter                          typ        slow_cold   fast_hot
@@ -870,17 +953,19 @@ The defaults in ``pp_model.sv`` are the typ column. The delay residuals bow the 
 in both ranges at every corner. The measured delay lies above the fit at codes 3 and 8
 and below it at codes 0 and 15, by at most 0.26 ps.
 
-The agreement over all 32 codes, from the same runs, is:
+The agreement over all 32 codes, from the CI run of commit 2b6ce58 (bursts at trtol 7
+but for the two ends), is:
 
 ==========  ============  ===============  ================
 corner      fc_error_pct  worst code       smallest error
 ==========  ============  ===============  ================
-typ         0.915         range 0 code 5   0.057%
-slow_cold   0.570         range 0 code 8   0.311%
-fast_hot    0.907         range 0 code 7   0.032%
+typ         0.971         range 0 code 6   0.057%
+slow_cold   0.677         range 0 code 8   0.274%
+fast_hot    0.943         range 0 code 7   0.052%
 ==========  ============  ===============  ================
 
-The CI run of commit 42c029a printed the same fc_error_pct at each corner.
+With every burst at trtol 1 (``signoff sim`` runs, and the CI run of commit 42c029a) they
+were 0.915 (range 0 code 5), 0.570 and 0.907%: trtol 7 reads fc up to 0.06% lower.
 
 The model is fast at every code. At the two ends of the delay range, 1/(2 d) from the law
 bench lies 0.49 to 0.63% above the burst's fc at all three corners (for example 5.123
@@ -897,8 +982,10 @@ integration, KLU) rather than the gear method and reltol 1e-4 of ``benches/law.s
 At typ the mean cell delay of four codes moved by at most 0.03% and each code took
 about half the time (scratch runs).
 
-A corner takes 20 to 23 minutes of CPU on the shared machine, about 5 minutes for the
-law and 15 to 18 for the bursts, with one ngspice process at a time.
+A corner took 20 to 23 minutes of CPU on the shared machine with one ngspice process at
+a time and every burst at trtol 1, about 5 minutes for the law and 15 to 18 for the
+bursts. In five runs side by side with the bursts at trtol 7 it takes 14.7 CPU-minutes
+and under 4 minutes of wall time at typ.
 
 Failures met on the way:
 

@@ -87,8 +87,10 @@ First review
      - The plan's CPU figures add up to 27 minutes on 8 cores.
      - minor
      - One isolated burst is about 10 s of CPU. On the extracted core it is about
-       23 s, and KLU is set for every run (DR38).
-     - The wall time of each configuration in the CI log.
+       26 s at trtol 1 (some 1,050 PSP devices), 19 s at trtol 7 where only fc is read,
+       and KLU is set for every run (DR38).
+     - The wall time of each configuration in the CI log; the CPU of each bench in
+       ``doc/design_notes.rst`` (CI time).
 
 Second review of the first cut
 ------------------------------
@@ -402,8 +404,12 @@ the plan's Verification section once they ran, with these findings.
        20 minutes of CPU, beside the same count in the sweep, and the planted range
        cap fault reruns the sweep at every corner, so CI runs over its 30 minutes.
      - minor
-     - KLU on every run (14% a burst, same figures). The rest is not fixed: the
-       bursts are the comparison that the model row asks for.
+     - KLU on every run (14% a burst, same figures). The sweep and the model bench
+       run their bursts in chunks side by side, and the fc-only bursts of the model
+       bench and code8 run at trtol 7 (30% less CPU, fc within 3 MHz). CI took 45.8
+       minutes on a clean clone of commit 2b6ce58, against about 70. Not fixed below
+       30 minutes: the run needs some 255 CPU-minutes alone, two thirds of it extracted
+       bursts whose swing needs trtol 1 (pending ``ci_time``).
      - The wall time of each configuration in the CI log.
    * - DR39
      - A range cap drawn at half its value moves the fitted law and the transistor

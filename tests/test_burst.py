@@ -497,3 +497,54 @@ def test_change_cli_rejects(tmp_path, damage):
     result = run("change", str(tmp_path))
     assert result.returncode != 0 and result.stdout == ""
     assert result.stderr.startswith("burst.py:")
+
+
+# Many slots in a row
+
+def steady_folder(folder, slot_freqs, reference_freq=7.0e9):
+    # slots one after another in one record, and the bias-on burst in its own
+    parts, lines, start = [], [], 0.0
+    for index, freq in enumerate(slot_freqs):
+        time, value = tone(freq, amplitude=0.1)
+        parts.append((time[:-1] + start, value[:-1]))
+        lines.append(f"slot_{index} {start + 0.1e-9:.6e} {start + time[-1] - 0.1e-9:.6e}\n")
+        start += time[-1]
+    write(folder / "steady.txt", np.concatenate([p[0] for p in parts]), np.concatenate([p[1] for p in parts]))
+    time, value = tone(reference_freq, amplitude=0.1)
+    write(folder / "bias_on.txt", time, value)
+    (folder / "steady_windows.txt").write_text("\n" + "".join(lines) + f"bias_on 0 {time[-1]:.6e}\n")
+
+
+@pytest.mark.parametrize("slot_freqs, first, last, drift", [
+    # error growing over the slots, and shrinking: first and last are read by position
+    ((7.0e9, 6.965e9, 6.93e9), 0.0, 1.0, 0.5),
+    ((6.93e9, 6.965e9, 7.0e9), 1.0, 0.0, 0.5),
+])
+def test_steady_cli(tmp_path, slot_freqs, first, last, drift):
+    steady_folder(tmp_path, slot_freqs)
+    values = dict(figures(run("steady", str(tmp_path))))
+    assert values["fc_bias_on_ghz"] == pytest.approx(7.0, rel=0.002)
+    assert values["fc_slot_1_ghz"] == pytest.approx(6.965, rel=0.002)
+    assert values["cycles_min"] == 12
+    assert values["error_first_pct"] == pytest.approx(first, abs=0.15)
+    assert values["error_last_pct"] == pytest.approx(last, abs=0.15)
+    assert values["error_max_pct"] == pytest.approx(1.0, abs=0.15)
+    assert values["drift_last_pct"] == pytest.approx(drift, abs=0.15)
+
+
+@pytest.mark.parametrize("damage", ["no_reference", "one_slot", "out_of_order", "missing_record"])
+def test_steady_cli_rejects(tmp_path, damage):
+    steady_folder(tmp_path, (7.0e9, 6.965e9, 6.93e9))
+    windows = tmp_path / "steady_windows.txt"
+    text = windows.read_text()
+    if damage == "no_reference":
+        windows.write_text("".join(line for line in text.splitlines(True) if not line.startswith("bias_on")))
+    elif damage == "one_slot":
+        windows.write_text("".join(line for line in text.splitlines(True) if line.startswith(("slot_0", "bias_on"))))
+    elif damage == "out_of_order":
+        windows.write_text(text.replace("slot_1 ", "slot_9 "))
+    else:
+        (tmp_path / "steady.txt").unlink()
+    result = run("steady", str(tmp_path))
+    assert result.returncode != 0 and result.stdout == ""
+    assert result.stderr.startswith("burst.py:")

@@ -1,6 +1,4 @@
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -177,14 +175,6 @@ def test_bank_current_is_taken_in_one_law_run_only():
     assert "ibank_c" in first and "ibank_c" not in second
     assert "alterparam band=0" in first and "alterparam band=1" in second
     assert "wrdata law_r1_c{$c}.txt" in second
-
-
-def test_bench_fails_without_its_run_folder():
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "model_bench.py")], env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "fc_error_pct" not in result.stdout
 
 
 # Model in Icarus

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -65,10 +66,10 @@ def test_sweep_decks_write_every_record_once(tmp_path, monkeypatch):
     assert all(deck.count(".subckt pp_line ") == 0 for _, deck in decks)
 
 
-def test_sweep_bench_fails_without_its_run_folder():
-    import subprocess
+@pytest.mark.parametrize("script, figure", [("tools/sweep_bench.py", "gap_mhz"),
+                                            ("model/model_bench.py", "fc_error_pct")])
+def test_command_benches_fail_without_their_run_folder(script, figure):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "sweep_bench.py")], env=environment,
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(ROOT / script)], env=environment, capture_output=True, text=True)
     assert result.returncode != 0
-    assert "gap_mhz" not in result.stdout
+    assert figure not in result.stdout

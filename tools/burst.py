@@ -318,6 +318,33 @@ def slots(folder):
     ], []
 
 
+def steady(folder):
+    # slot_0 ... slot_N-1 in order, each against the bias-on burst of the same code
+    spans = windows(folder, "steady_windows.txt", ("bias_on",))
+    slot_names = [name for name in spans if name != "bias_on"]
+    expected = [f"slot_{index}" for index in range(len(slot_names))]
+    if len(slot_names) < 2 or slot_names != expected:
+        raise BurstError(f"steady_windows.txt: expected slot_0 to slot_N in order, found {', '.join(slot_names)}")
+
+    fc_on, _ = measure_file(folder, "bias_on.txt", burst_in(spans, "bias_on"))
+    lines, fcs, counts = [("fc_bias_on_ghz", fc_on / 1e9)], [], []
+    for name in slot_names:
+        fc_slot, count = measure_file(folder, "steady.txt", burst_in(spans, name))
+        fcs.append(fc_slot)
+        counts.append(count)
+        lines += [(f"cycles_{name}", count), (f"fc_{name}_ghz", fc_slot / 1e9),
+                  (f"error_{name}_pct", 100 * abs(fc_slot - fc_on) / fc_on)]
+    errors = [100 * abs(fc - fc_on) / fc_on for fc in fcs]
+    return lines + [
+        ("cycles_min", min(counts)),
+        ("error_first_pct", errors[0]),
+        ("error_last_pct", errors[-1]),
+        ("error_max_pct", max(errors)),
+        # change of fc over the last slot, against the bias-on fc: small once the state is periodic
+        ("drift_last_pct", 100 * abs(fcs[-1] - fcs[-2]) / fc_on),
+    ], []
+
+
 def change(folder):
     # each slot window names the bias-on run of its own code and range: c0_r1_after_c15 -> on_c0_r1
     spans = windows(folder, "change_windows.txt", ())
@@ -340,12 +367,26 @@ def change(folder):
     return lines + [("change_error_max_pct", max(errors))], []
 
 
-COMMANDS = {"sweep": sweep, "code8": code8, "slots": slots, "change": change}
+COMMANDS = {"sweep": sweep, "code8": code8, "slots": slots, "change": change, "steady": steady}
+
+
+def check_finite(lines):
+    for name, value in lines:
+        if not math.isfinite(value):
+            raise BurstError(f"{name} is not finite")
+
+
+def report(lines, notes, source):
+    # notes to stderr, figures as 'name = number' to stdout for signoff
+    for note in notes:
+        print(f"{source}: warning: {note}", file=sys.stderr)
+    for name, value in lines:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {float(value):.7g}")
 
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in COMMANDS:
-        print("usage: burst.py sweep|code8|slots|change [DIR]", file=sys.stderr)
+        print("usage: burst.py sweep|code8|slots|change|steady [DIR]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -354,17 +395,11 @@ def main(argv):
 
     try:
         lines, notes = COMMANDS[argv[1]](folder)
-        for name, value in lines:
-            if not math.isfinite(value):
-                raise BurstError(f"{name} is not finite")
+        check_finite(lines)
     except BurstError as error:
         print(f"burst.py: {error}", file=sys.stderr)
         return 1
-
-    for note in notes:
-        print(f"burst.py: warning: {note}", file=sys.stderr)
-    for name, value in lines:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {float(value):.7g}")
+    report(lines, notes, "burst.py")
     return 0
 
 

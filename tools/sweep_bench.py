@@ -2,7 +2,6 @@
 """Sweep bench: the 32 isolated bursts of benches/sweep.sp at one corner, in chunks that run
 side by side, then their figures from tools/burst.py."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -51,16 +50,11 @@ def main():
         folder = values["SIGNOFF_DIR"]
         ngspice(decks(values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"]), folder)
         lines, notes = burst.sweep(folder)
-        for name, value in lines:
-            if not math.isfinite(value):
-                raise RunError(f"{name} is not finite")
+        burst.check_finite(lines)
     except (RunError, burst.BurstError, OSError) as error:
         print(f"sweep_bench: {error}", file=sys.stderr)
         return 1
-    for note in notes:
-        print(f"sweep_bench: warning: {note}", file=sys.stderr)
-    for name, value in lines:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {float(value):.7g}")
+    burst.report(lines, notes, "sweep_bench")
     return 0
 
 

@@ -36,7 +36,7 @@ Every row of the specification simulates their extraction, with the rest as sche
 
 pp_line and pp_bank are simulated from the extraction of their drawn layout (wire
 capacitance), and the other blocks from their schematics with junction areas and wire
-estimates. The figures are from the CI run (`bash .ci/run` on a clean clone of commit 42c029a),
+estimates. The figures are from the CI run (`bash .ci/run` on a clean clone of commit 2b6ce58),
 which runs `signoff run` on `signoff/putpulse.toml` and `signoff/core.toml` side by
 side, and the block figures from `make blocks_doc` (`doc/blocks.rst`). The datasheet,
 `doc/datasheet.rst`, gives every row at each corner with the energy and power-down
@@ -57,13 +57,13 @@ ledgers and the model's parameters.
 | return edge at ant | 5.6, 3.2, 8.4 mVpp | 5 mV, design target | slots, unmet |
 | average power, range 1 code 15, typ | 18.31 uW | at most 20 uW | power, met |
 | power-down current, fast_hot | 0.781 uA | at most 1 uA | pd, met |
-| fc sigma/mean at code 8, 30 samples, typ | 0.82% low range, 0.76% high range | at most 3% | code8, met |
+| fc sigma/mean at code 8, 30 samples, typ | 0.83% low range, 0.76% high range | at most 3% | code8, met |
 | code steps where the drawn line's mean cell delay does not fall | 0 at each corner | none | core (core.toml), met |
 | top code at slow_cold | 7.74 GHz | 8.1 GHz, design target | sweep, unmet |
-| model fc against the transistors, all 32 codes | 0.91, 0.57, 0.91% | at most 3% | model, met |
+| model fc against the transistors, all 32 codes | 0.97, 0.68, 0.94% | at most 3% | model, met |
 | sequencer bench failures and unknown outputs after reset | 0 and 0 (10,000-slot PRF run included) | none | seqbench, met |
 | flow violations, setup and hold slack (slow and fast Liberty, 5% derate) | 0, 7.348 ns, 0.145 ns | none, at least 0 | flow, met |
-| CI wall time on 8 cores | about 70 minutes: putpulse.toml 4115 s (spec 2912 s, faults 1202 s) beside core.toml 2267 s | 30 minutes | unmet |
+| CI wall time on 8 cores | 45.8 minutes: core.toml 2703 s (spec 1689 s, faults 1014 s) beside putpulse.toml 2575 s (spec 2065 s, faults 510 s), 325 CPU-minutes | 30 minutes | unmet |
 
 ![v(ant) over the slots bench at typ](doc/slots_typ.png)
 
@@ -125,6 +125,7 @@ pending list.
 | `make blocks CORNER=typ` | line, tapers and combiner with the bias held on, at one corner |
 | `make change` | code and range changed between slots with no pd pulse, at typ |
 | `make model CORNER=typ` | the model bench: law fitted to the line and bank, model fc against 32 transistor bursts |
+| `make steady CORNER=typ` | twelve one-bit slots in a row, each slot's fc against a bias-on burst, once, outside CI |
 | `make seqbench` | the sequencer's self-checking testbench, 10,000-slot PRF run and reset test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow, with its figures |
 | `make plots`, `make datasheet` | the doc plots and the tables of doc/datasheet.rst from the last signoff run |
@@ -143,7 +144,7 @@ pending list.
 | model/ | pp_model.sv, the real-number model, and model_bench.py with its testbench, the model bench |
 | benches/ | ngspice decks of the benches, and the sequencer's testbenches and their script |
 | flow/ | the OpenROAD flow of the sequencer: run script, configuration, SDC, hooks and the density fill |
-| tools/ | burst.py and blocks.py (measures), flow_report.py (flow figures), band_plan.py (first-order band model), figures.py, crossings.py, blocks_doc.py, datasheet.py and plots.py (doc tables and plots), layout_png.py, seq_synth.tcl, seq_spice.py and seq_verilog.py (sequencer netlists) |
+| tools/ | burst.py and blocks.py (measures), sweep_bench.py and spice_runs.py (the sweep bench's chunked ngspice runs, shared with the model bench), flow_report.py (flow figures), band_plan.py (first-order band model), figures.py, crossings.py, blocks_doc.py, datasheet.py and plots.py (doc tables and plots), layout_png.py, seq_synth.tcl, seq_spice.py and seq_verilog.py (sequencer netlists) |
 | signoff/ | the locked limits copies, putpulse.toml (whole circuit), core.toml (drawn line and bank) and the pending list |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | tests/ | unit tests, and tests/faults/ with the planted faults |
