@@ -146,6 +146,9 @@ Known limits
   so the band's top edge is covered only within the allowed gap.
 * The return edge leaves 3 to 9 mV at ant when launch falls, against a 5 mV design
   target.
+* Every one-bit slot on held bias runs up to 0.96% fast at fast_hot against a burst
+  whose bias was on from pd release (twelve slots in a row, ``make steady``), within the
+  1% of the specification with 0.04% to spare.
 * At the crossing of ss, 1.08 V and best-case capacitors the top code reaches 7.79 GHz
   and the swing 85 mV, and at 1.32 V the return edge reads up to 8.8 mV
   (``doc/crossings.rst``, extracted line and bank).

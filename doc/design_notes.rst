@@ -721,6 +721,35 @@ slow_cold and 0.911% at fast_hot, against 2.469% and 1.321% before. At fast_hot 
 burst runs fast rather than slow (vbn 1.1 mV high and vbp 2.9 mV low at the launch), so
 that corner now sets the margin, at about a tenth of the row.
 
+Many slots in a row
+~~~~~~~~~~~~~~~~~~~
+
+The slots bench measures its held slot after a single zero slot, so it cannot show a
+held error that builds up over many slots. ``benches/steady.sp`` (``make steady
+CORNER=<corner>``, outside CI) sends twelve one-bit slots in a row from pd release, a
+strobe every 63 clk cycles (1.0096 us), at range 1 code 8, then the bias-on burst of the
+slots bench, and ``tools/burst.py steady`` reads each slot's fc against it. vbn and vbp
+are printed 0.2 ns before each launch. From ``signoff sim signoff/putpulse.toml steady
+--corner <corner> --samples 0`` at each corner (line and bank extracted, about 49
+CPU-minutes a corner):
+
+===========  ===========  ===============  ===============  ===============  ==============
+corner       bias-on fc   slot 0 error     slots 1 to 11    last slot        vbn, slots
+                                           error                             2 to 11
+===========  ===========  ===============  ===============  ===============  ==============
+typ          9.180 GHz    0.000%           0.359 to 0.403%  0.381%           +-2 uV
+slow_cold    6.837 GHz    0.015%           0.205 to 0.219%  0.205%           +-6 uV
+fast_hot     11.741 GHz   0.000%           0.886 to 0.962%  0.911%           +-6 uV
+===========  ===========  ===============  ===============  ===============  ==============
+
+Every slot sent 12 cycles. The bias nodes reach their periodic state in the second slot:
+from slot 2 on vbn and vbp move by a few microvolts (fast_hot vbn 510.833 to 510.845 mV,
+vbp 797.46 to 797.49 mV), and fc moves by at most 4 MHz, 0.04%, from slot to slot. The first slot rides on the bias held since pd, as the bias-on burst does; from the
+second on, the c3 step of the held gates (held-bias slot, above) sets the error. So the
+held error does not build up over the slots, and the largest, 0.962% at fast_hot, lies
+0.05% above the 0.911% of the slots bench and within the 1% of bias_startup, with 0.04%
+to spare.
+
 Sequencer flow
 ~~~~~~~~~~~~~~
 

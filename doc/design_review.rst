@@ -132,9 +132,11 @@ Four further cases were worked from the first cut's plan alone.
      - bias_startup is measured one slot after a full start-up, before the held
        error builds up over many slots.
      - serious
-     - Not fixed. The diodes and the starver gates recover from their droop within
-       the 32 ns lead, but no run shows the steady state over many slots yet.
-     - pending (``bias_steady_state``)
+     - No change needed. Twelve one-bit slots in a row reach their periodic state
+       in the second slot, and the held error stays at 0.40, 0.22 and 0.96% (typ,
+       slow_cold, fast_hot), within 0.05% of the slots bench's held slot.
+     - ``make steady`` at the three corners, recorded once in
+       ``doc/design_notes.rst`` (Many slots in a row).
 
 Third review: the carrier at the output node
 --------------------------------------------

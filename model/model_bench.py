@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import burst  # noqa: E402
-from spice_runs import RunError as BenchError, assemble, chunks, ngspice  # noqa: E402,F401
+from spice_runs import RunError as BenchError, assemble, chunks, ngspice  # noqa: E402
 
 LAW_DECK = "benches/model_law.sp"
 SWEEP_DECK = "benches/sweep.sp"

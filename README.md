@@ -54,6 +54,7 @@ ledgers and the model's parameters.
 | cycles in the first and the held-bias one-bit slot | 12 and 12 at each corner | 12 | slots, met |
 | zero-bit slot | 1.66, 0.94, 2.71 mVpp | at most 5 mV | slots, met |
 | held-bias fc against bias-on fc (range 1 code 8) | 0.41, 0.25, 0.91% | at most 1% | slots, met |
+| held-bias fc against bias-on fc over twelve one-bit slots in a row | at most 0.40, 0.22, 0.96%, periodic from the second slot | at most 1% (the bias_startup limit) | steady, `make steady`, once, outside CI |
 | return edge at ant | 5.6, 3.2, 8.4 mVpp | 5 mV, design target | slots, unmet |
 | average power, range 1 code 15, typ | 18.31 uW | at most 20 uW | power, met |
 | power-down current, fast_hot | 0.781 uA | at most 1 uA | pd, met |
