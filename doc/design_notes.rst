@@ -427,7 +427,7 @@ extracted, scratch decks, one ngspice each, ``rusage`` after each transient) too
 to 1 ns (loading, the operating point and the clear and fire edges; the operating point
 alone 2.5 s), 7.1 s to 5 ns, 13.8 s to 6 ns, 24.3 s to 7 ns and 26.1 s to 11 ns. The
 burst itself, 5 to 7 ns, is two thirds of it, and the 4 ns before the launch and the
-4 ns after the burst together about a quarter. The burst decks hold some 1,050 PSP
+4 ns after the burst together about a fifth. The burst decks hold some 1,050 PSP
 devices (bank 327 with its units and dummies, line 248, tapers 375) and 1,300 wire
 capacitors, so the plan's aim of 10 s of CPU a burst (DR10) is not met by the drawn core.
 
@@ -439,9 +439,11 @@ setting                fc (GHz)                            swing (mV)           
 =====================  ==================================  ==================================  ===============
 trtol 1, 20 ps limit   5.091, 7.519, 7.323, 10.499         194.9, 157.7, 162.0, 119.2          26.8 to 28.9 s
 trtol 7, 20 ps limit   5.090, 7.516, 7.324, 10.501         182.6, 151.6, 153.2, 110.9          18.1 to 20.4 s
-trtol 3, 20 ps limit   5.092, 7.518, 7.322, 10.499         194.4, 154.9, 159.9, 117.1          about 0.75 of trtol 1
-trtol 7, 2 ps limit    --, 7.520, --, --                   --, 158.6, --, --                   about 3 times trtol 1
+trtol 3, 20 ps limit   5.092, 7.518, 7.322, 10.499         194.4, 154.9, 159.9, 117.1          0.75 of trtol 1 (*)
+trtol 7, 2 ps limit    --, 7.520, --, --                   --, 158.6, --, --                   3 times trtol 1 (*)
 =====================  ==================================  ==================================  ===============
+
+(*) from runs of four decks side by side; the other CPU figures are of one deck alone.
 
 fc moves by at most 3 MHz and bw10 by at most 0.5%, but the swing reads 4 to 7% low at
 trtol 7. A parabola through the three points about each extremum (scratch script on the
@@ -476,15 +478,24 @@ and 510 s for the faults (the sweep of ``range_cap_halved`` in twelve runs). The
 benches start 14 minutes in, since signoff takes the rows in the order of the limits
 file and the 30 code8 samples come before them.
 
+The CI run of commit 5876122 (the same benches, with the steady bench outside CI) took
+48 min 57 s and 339 CPU-minutes: ``core.toml`` 2899 s (spec 1673 s, faults 1226 s) and
+``putpulse.toml`` 2700 s (spec 2092 s, faults 608 s), with the same verdicts, and
+``tools/datasheet.py`` wrote the same tables from it.
+In both runs the core configuration ends last, its two runs of three serial core benches
+sharing the cores with the whole-circuit rows. The core bench's codes in chunks side by
+side, as the sweep's, would let its fault rerun use the cores left idle at the end, some
+3 to 7 minutes by the CPU figures above; that was not tried.
+
 Why 30 minutes is out of reach with these benches. The CPU of one CI run, from the single
 runs above at typ: the sweep 46 and its fault rerun 46, the model bench 44, code8 21,
 slots 38, power 10, the core bench and its fault rerun about 45, the rest about 5: some
 255 CPU-minutes alone, 325 in the CI run, where up to 20 runs share 8 cores. At full use
-that is at least 41 minutes. Two thirds of it is the 348 extracted bursts (sweep, its
-fault, the model bench and code8), each at about 26 s of CPU with the swing held by
-trtol 1, and the planted faults alone take a fifth. Meeting 30 minutes needs about a
-third less CPU, which a faster burst on the drawn core would give, not the order of the
-runs. ``ci_time`` stays in ``signoff/pending`` with this figure.
+that is at least 41 minutes. Three fifths of it is the 348 extracted bursts (sweep, its
+fault, the model bench and code8), 19 to 28 s of CPU each, the swing held by trtol 1 in
+the sweep, and the planted faults alone take a quarter. Meeting 30 minutes needs at
+least a quarter less CPU, more with the ends of the run not packed, which a faster
+burst on the drawn core would give, not the order of the runs. ``ci_time`` stays in ``signoff/pending`` with this figure.
 
 A planted fault not caught once
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

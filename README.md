@@ -64,7 +64,7 @@ ledgers and the model's parameters.
 | model fc against the transistors, all 32 codes | 0.97, 0.68, 0.94% | at most 3% | model, met |
 | sequencer bench failures and unknown outputs after reset | 0 and 0 (10,000-slot PRF run included) | none | seqbench, met |
 | flow violations, setup and hold slack (slow and fast Liberty, 5% derate) | 0, 7.348 ns, 0.145 ns | none, at least 0 | flow, met |
-| CI wall time on 8 cores | 45.8 minutes: core.toml 2703 s (spec 1689 s, faults 1014 s) beside putpulse.toml 2575 s (spec 2065 s, faults 510 s), 325 CPU-minutes | 30 minutes | unmet |
+| CI wall time on 8 cores | 45.8 minutes: core.toml 2703 s (spec 1689 s, faults 1014 s) beside putpulse.toml 2575 s (spec 2065 s, faults 510 s), 325 CPU-minutes; 49.0 minutes for commit 5876122 | 30 minutes | unmet |
 
 ![v(ant) over the slots bench at typ](doc/slots_typ.png)
 
