@@ -2,7 +2,6 @@
 """Model bench: the real-number model's parameters fitted at one corner, and its fc against the transistors."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import burst  # noqa: E402
+import spice_runs  # noqa: E402
 from spice_runs import RunError as BenchError, assemble, chunks, ngspice  # noqa: E402
 
 LAW_DECK = "benches/model_law.sp"
@@ -345,16 +345,12 @@ def compare(folder):
 
 
 def environment():
-    values = {}
-    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        if not os.environ.get(key):
-            raise BenchError(f"{key} is not set")
-        values[key] = os.environ[key]
+    folder, header, netlist, vdd = spice_runs.environment(
+        ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
     try:
-        vdd = float(values["SIGNOFF_VDD"])
+        return folder, header, netlist, float(vdd)
     except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']}") from None
-    return values["SIGNOFF_DIR"], values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], vdd
+        raise BenchError(f"SIGNOFF_VDD is not a number: {vdd}") from None
 
 
 def report(lines):

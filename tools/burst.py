@@ -327,14 +327,13 @@ def steady(folder):
         raise BurstError(f"steady_windows.txt: expected slot_0 to slot_N in order, found {', '.join(slot_names)}")
 
     fc_on, _ = measure_file(folder, "bias_on.txt", burst_in(spans, "bias_on"))
-    lines, fcs, counts = [("fc_bias_on_ghz", fc_on / 1e9)], [], []
+    lines, fcs, counts, errors = [("fc_bias_on_ghz", fc_on / 1e9)], [], [], []
     for name in slot_names:
         fc_slot, count = measure_file(folder, "steady.txt", burst_in(spans, name))
         fcs.append(fc_slot)
         counts.append(count)
-        lines += [(f"cycles_{name}", count), (f"fc_{name}_ghz", fc_slot / 1e9),
-                  (f"error_{name}_pct", 100 * abs(fc_slot - fc_on) / fc_on)]
-    errors = [100 * abs(fc - fc_on) / fc_on for fc in fcs]
+        errors.append(100 * abs(fc_slot - fc_on) / fc_on)
+        lines += [(f"cycles_{name}", count), (f"fc_{name}_ghz", fc_slot / 1e9), (f"error_{name}_pct", errors[-1])]
     return lines + [
         ("cycles_min", min(counts)),
         ("error_first_pct", errors[0]),

@@ -15,6 +15,14 @@ class RunError(RuntimeError):
     pass
 
 
+def environment(keys):
+    """The values of signoff's variables for a command bench, in the order asked."""
+    missing = [key for key in keys if not os.environ.get(key)]
+    if missing:
+        raise RunError(f"{', '.join(missing)} not set")
+    return [os.environ[key] for key in keys]
+
+
 # Decks
 
 def kit_root():

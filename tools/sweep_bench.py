@@ -2,14 +2,13 @@
 """Sweep bench: the 32 isolated bursts of benches/sweep.sp at one corner, in chunks that run
 side by side, then their figures from tools/burst.py."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import burst  # noqa: E402
-from spice_runs import RunError, assemble, chunks, ngspice  # noqa: E402
+from spice_runs import RunError, assemble, chunks, environment, ngspice  # noqa: E402
 
 DECK = "benches/sweep.sp"
 RANGES = (0, 1)
@@ -43,12 +42,8 @@ def decks(header, netlist):
 
 def main():
     try:
-        values = {key: os.environ.get(key) for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
-        missing = [key for key, value in values.items() if not value]
-        if missing:
-            raise RunError(f"{', '.join(missing)} not set")
-        folder = values["SIGNOFF_DIR"]
-        ngspice(decks(values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"]), folder)
+        folder, header, netlist = environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        ngspice(decks(header, netlist), folder)
         lines, notes = burst.sweep(folder)
         burst.check_finite(lines)
     except (RunError, burst.BurstError, OSError) as error:
