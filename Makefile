@@ -23,8 +23,15 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 layout: build/layout/pp_line.gds build/layout/pp_bank.gds
 
+# The kit's PCell library writes each module to TMPDIR under a fixed name and deletes it
+# after loading, so two builds at once (a fault's copy beside another) can lose a module.
+# klayout then exits 0 without drawing, so each build gets its own TMPDIR, the old GDS is
+# removed first, and a build that writes no GDS fails.
 build/layout/pp_line.gds build/layout/pp_bank.gds &: layout/core.py
-	klayout -zz -r layout/core.py
+	rm -rf build/layout/pp_line.gds build/layout/pp_bank.gds build/layout/tmp
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz -r layout/core.py
+	test -s build/layout/pp_line.gds && test -s build/layout/pp_bank.gds
 
 # picture of the drawn core for the docs, bank on the left
 PYTHON_EXE ?= python3

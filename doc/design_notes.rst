@@ -497,19 +497,26 @@ the sweep, and the planted faults alone take a quarter. Meeting 30 minutes needs
 least a quarter less CPU, more with the ends of the run not packed, which a faster
 burst on the drawn core would give, not the order of the runs. ``ci_time`` stays in ``signoff/pending`` with this figure.
 
-A planted fault not caught once
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Planted faults not caught: two layout builds at once
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The CI run of commit e9d8ae4 printed ``fail bank_unit_misplaced: no item of lvs went from
-pass to fail``: in that run the fault's copy passed LVS. Its logs went with the run, and
-the cause was not found. The same fault was caught in the CI runs of commits 42c029a and
-2b6ce58 on clean clones, in one ``signoff run`` of a patched clone with ``--only lvs``,
-and in ten runs of a scratch configuration holding only the two cells and the core's
-two faults: as it is, with CI=true and standard input from /dev/null or closed, with
-only PATH, PDK_ROOT, CI and a missing HOME set, beside ten busy loops, and with a 3.5 GB
-file in ``build/`` so that signoff skipped large built files in its copies. Each time the copy's pp_bank read W=5 and W=7 against 4 and 8.
-``layout/core.py`` draws the same GDS from the same map on every run (no set order, no
-randomness, its output path relative to the project).
+pass to fail``, and the CI run of commit f0c5053 on a clean clone ``fail
+bank_select_crossed: no item of spec:core_monotonic went from pass to fail``. The second
+run kept its logs: the fault copy's ``make -B layout`` printed a Python traceback from the
+kit's PCell library (``FileNotFoundError`` for a module it loads), and klayout still
+exited 0. The library writes each PCell module to ``TMPDIR`` under a fixed name
+(``<module>_pre.py``) and deletes it after loading, and signoff builds the two core faults'
+copies at the same moment, so one build deleted the file the other was loading. That
+build drew nothing, its copy kept the GDS of the unpatched design, and the fault passed.
+
+Cause shown by a scratch run: six ``klayout -zz -r layout/core.py`` side by side in six
+folders, all with the default TMPDIR, all exited 0 and wrote 10 GDS files of 12. Fix:
+the Makefile's layout rule gives each build its own TMPDIR under ``build/layout``,
+removes the old GDS first and fails when a GDS is missing. Six ``make -B layout`` side by
+side then wrote all 12. Earlier runs of the faults passed when the two builds did not
+overlap, which is why the clean-clone runs of 42c029a, 2b6ce58 and 5876122, and ten
+scratch runs of the two faults, caught both.
 
 First cut: the NAND combiner
 ----------------------------
