@@ -30,6 +30,12 @@ Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 Vbench vbench 0 {vdd}
 
+* lowest code whose carrier lies in 6.5 to 8.0 GHz, where the held-bias error is largest
+* The three corners differ in supply, so the supply picks the code: range 1 code 6 at
+* slow_cold (6.54 GHz), range 0 code 9 at typ and range 0 code 0 at fast_hot (6.62 GHz).
+.param code_in_band={vdd < 1.14 ? 6 : (vdd < 1.26 ? 9 : 0)}
+.param band_in_band={vdd < 1.14 ? 1 : 0}
+
 * code and range, changed only before the strobes of slots 2, 3 and 4
 .param code=8 band=1
 .param code2={code} code3={code} code4={code} band2={band} band3={band} band4={band}
@@ -52,8 +58,12 @@ Xbcode3 code3 code3_in vbench 0 sg13g2_buf_1
 Xbrange range range_in vbench 0 sg13g2_buf_1
 
 * reference, with a probe on the iref pin
+* The source sits 300 um away on the same die, so the pin carries 45 fF of wire beside the
+* source's own 5 fF drain. In idle the source pulls this 50 fF to vdd, and it lands on
+* vref when the slot's bias comes on.
 Xiref iref_mirror vdd vbench 0 tb_iref
 Viref iref_mirror iref 0
+Cw_iref iref 0 45f
 
 * antenna and pad
 Rant ant 0 50

@@ -1,6 +1,7 @@
 * putpulse slots: pd release, a one, a zero and a one on held bias, then a bias-on burst
 
 .include benches/top_tb.sp
+.param code={code_in_band} band={band_in_band}
 
 .control
 optran 1 1 1 1n 1u 0
