@@ -368,7 +368,7 @@ def test_sweep_cli_missing_file(sweep_folder, tmp_path):
     assert "burst_r1_c07.txt" in result.stderr and len(result.stderr.splitlines()) == 1
 
 
-def slots_folder(folder, returns=(4e-3, 1.5e-3)):
+def slots_folder(folder, returns=(4e-3, 1.5e-3), bias_on=7.02e9):
     # one record holding three slots and the stretch after each burst, then the bias-on run on its own
     names = ("first", "return_first", "zero", "held", "return_held")
     shapes = ((7.07e9, 0.1), (1e9, returns[0] / 2), (1e9, 1e-3), (7.0e9, 0.1), (1e9, returns[1] / 2))
@@ -379,7 +379,9 @@ def slots_folder(folder, returns=(4e-3, 1.5e-3)):
         edges.append((start + 0.1e-9, start + time[-1] - 0.1e-9))
         start += time[-1]
     write(folder / "slots.txt", np.concatenate([p[0] for p in parts]), np.concatenate([p[1] for p in parts]))
-    write(folder / "bias_on.txt", *tone(7.02e9, amplitude=0.1))
+    time, value = tone(bias_on, amplitude=0.1)
+    tail = grid(2e-9)[1:] + time[-1]
+    write(folder / "bias_on.txt", np.concatenate([time, tail]), np.concatenate([value, 0 * tail]))
     (folder / "slots_windows.txt").write_text(
         "".join(f"{name} {a:.6e} {b:.6e}\n" for name, (a, b) in zip(names, edges)) + f"bias_on 0 {edges[0][1]:.6e}\n")
 
@@ -408,6 +410,14 @@ def test_slots_and_code8_cli(tmp_path, returns):
     assert [name for name, _ in lines] == ["fc_low_ghz", "fc_high_ghz"]
     assert dict(lines)["fc_low_ghz"] == pytest.approx(6.6, rel=0.002)
     assert dict(lines)["fc_high_ghz"] == pytest.approx(7.9, rel=0.002)
+
+
+@pytest.mark.parametrize("bias_on", [6.3e9, 8.3e9])
+def test_slots_cli_code_out_of_band(tmp_path, bias_on):
+    slots_folder(tmp_path, bias_on=bias_on)
+    result = run("slots", folder=tmp_path)
+    assert result.returncode == 1 and result.stdout == ""
+    assert "outside 6.5 to 8 GHz" in result.stderr
 
 
 RETURNS = "return_first 3e-9 4e-9\nreturn_held 4e-9 5e-9\n"

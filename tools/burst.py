@@ -302,6 +302,9 @@ def slots(folder):
     return_first = measure_file(folder, "slots.txt", vpp("return_first"))
     return_held = measure_file(folder, "slots.txt", vpp("return_held"))
     fc_bias_on, _ = measure_file(folder, "bias_on.txt", burst_in(spans, "bias_on"))
+    if not BAND[0] <= fc_bias_on <= BAND[1]:
+        raise BurstError(f"bias-on burst at {fc_bias_on / 1e9:.4g} GHz, outside {BAND[0] / 1e9:g} to "
+                         f"{BAND[1] / 1e9:g} GHz, so the slots code is not one in band")
     return [
         ("cycles_one", cycles_first),
         ("cycles_one", cycles_held),
