@@ -8,6 +8,7 @@ module seq_tb #(
 
     localparam int HALF_PS = 8013;
     localparam int IDLE = -1;
+    localparam real WAKE_PS = 200000.0;
 
     // Stimulus
     logic       clk = 1'b0;
@@ -77,6 +78,8 @@ module seq_tb #(
     int  slots_done = 0;
     int  slots_broken = 0;
     int  expected_bursts = 0;
+    int  expected_flags = 0;
+    real pd_fell = 0.0;
     int  ones = 0;
     real launch_time = -1.0;
     bit  slot_sent = 0;
@@ -118,9 +121,12 @@ module seq_tb #(
             step = 0;
             slots_started++;
         end
+        // A one bit launched within the wake-up time of pd falling must be flagged by
+        // the model. Launch follows this edge by under 1 ns, and no case comes that close.
         if (step == 2) begin
             slot_sent = (data === 1'b1);
             if (slot_sent) expected_bursts++;
+            if (slot_sent && $realtime - pd_fell < WAKE_PS) expected_flags++;
         end
     end
 
@@ -137,6 +143,7 @@ module seq_tb #(
     end
 
     always @(negedge pd) begin
+        pd_fell = $realtime;
         bias_hold = 1;
         pd_moved = 1;
         #1;
@@ -177,8 +184,10 @@ module seq_tb #(
         if (checking && step != IDLE) fail($sformatf("data, code or band changed at %s", step_name(step)));
     end
 
+    // The model's only expected errors are the wake-up flags, each raised at its launch.
     always @(errors) begin
-        if (errors != 0) fail($sformatf("the model's error count rose to %0d", errors));
+        if (errors > expected_flags)
+            fail($sformatf("the model's error count rose to %0d, expected %0d wake-up flags", errors, expected_flags));
     end
 
     function automatic string output_name(input int index);
@@ -213,6 +222,8 @@ module seq_tb #(
     task automatic check_burst();
         real latency;
         latency = model.LATENCY_PS;
+        if (errors != expected_flags)
+            fail($sformatf("the model counts %0d errors, expected %0d wake-up flags", errors, expected_flags));
         if (bursts != expected_bursts)
             fail($sformatf("the model counts %0d bursts, expected %0d", bursts, expected_bursts));
         // both times are rounded to the 1 fs precision, so they are compared within 0.01 ps
@@ -284,10 +295,10 @@ module seq_tb #(
 
     // Directed cases
     task automatic directed();
-        // Power-up
+        // Power-up, then the wake-up time
         at_edge(2, 3000);
         pd <= 1'b0;
-        wait_idle(4);
+        wait_idle(13);
 
         // First slot after pd, then plain slots, strobe at the edge and 8 ns after it
         slot(1, 0);
@@ -427,11 +438,12 @@ module seq_tb #(
                            slots_started, slots_done, slots_broken));
         if (bursts != ones)
             fail($sformatf("the model counts %0d bursts for %0d one bits", bursts, ones));
-        if (errors != 0)
-            fail($sformatf("the model counts %0d errors in all", errors));
+        if (errors != expected_flags)
+            fail($sformatf("the model counts %0d errors in all, expected %0d wake-up flags", errors, expected_flags));
 
         $display("slots = %0d", slots_done);
         $display("bursts = %0d", bursts);
+        $display("wake_flags = %0d", expected_flags);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -79,6 +79,8 @@ module model_tb #(
     endtask
 
     initial begin
+        // wake-up from time 0
+        #(dut.WAKE_PS);
         for (int r = 0; r < 2; r++)
             for (int c = 0; c < 16; c++)
                 slot(r, c);

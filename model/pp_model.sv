@@ -33,6 +33,9 @@ module pp_model #(
     // least bias-on time before a launch, from c0 to c2 with margin
     parameter real BIAS_LEAD_PS = 30000.0,
 
+    // least time from pd falling, or from time 0, to a launch (the datasheet's wake-up)
+    parameter real WAKE_PS      = 200000.0,
+
     // output sample step
     parameter real STEP_PS      = 1.0
 ) (
@@ -52,6 +55,7 @@ module pp_model #(
     localparam int WINDOWS = 24;
 
     real bias_since;
+    real woken_at;
     real last_delay_ps;
     real last_swing_mv;
     real last_start_ps;
@@ -84,7 +88,7 @@ module pp_model #(
     // Faults the circuit cannot ride through
     task automatic flag(input string reason);
         errors++;
-        $display("pp_model: %0t ps: %s", $time, reason);
+        $display("pp_model: %0.3f ns: %s", $realtime / 1000.0, reason);
     endtask
 
     initial begin
@@ -93,6 +97,7 @@ module pp_model #(
         errors = 0;
         sending = 0;
         bias_since = -1.0;
+        woken_at = 0.0;
         last_delay_ps = 0.0;
         last_swing_mv = 0.0;
         last_start_ps = 0.0;
@@ -106,6 +111,11 @@ module pp_model #(
             bias_since = -1.0;
         end
     end
+
+    // Wake-up
+    // pd parks the bias nodes at their rails, and they take the wake-up time to come
+    // back however long bias_en has been high.
+    always @(negedge pd) woken_at = $realtime;
 
     // OOK switch
     // data is static while the line runs, so a change with launch high is a glitch on xin.
@@ -134,7 +144,8 @@ module pp_model #(
         end else if (sending) begin
             flag("launch during a burst");
         end else begin
-            if ($realtime - bias_since < BIAS_LEAD_PS) flag("launch before the bias has settled");
+            if ($realtime - woken_at < WAKE_PS) flag("launch before the wake-up time after pd fell");
+            else if ($realtime - bias_since < BIAS_LEAD_PS) flag("launch before the bias has settled");
             // Forked, so a second launch edge during the burst reaches the check above.
             fork
                 send();
