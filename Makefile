@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG  = signoff/putpulse.toml
 CORNER ?= typ
 
-.PHONY: all build seq layout layout_png test blocks blocks_doc sim seqbench change model steady flow crossings crossing-runs plots datasheet signoff ci clean
+.PHONY: all build seq layout layout_png test blocks blocks_doc sim seqbench change model steady wake flow crossings crossing-runs plots datasheet signoff ci clean
 
 all: build
 
@@ -73,6 +73,10 @@ model: build
 # twelve one-bit slots in a row against a bias-on burst, at one corner, once, outside CI
 steady: build
 	signoff sim $(CONFIG) steady --corner $(CORNER) --samples 0
+
+# first slot with its strobe 16 ns after pd falls, against a bias-on burst, at one corner, outside CI
+wake: build
+	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0
 
 # the sequencer's stock OpenROAD flow into build/flow, as the flow bench runs it
 flow: seq

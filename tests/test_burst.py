@@ -548,3 +548,54 @@ def test_steady_cli_rejects(tmp_path, damage):
     result = run("steady", str(tmp_path))
     assert result.returncode != 0 and result.stdout == ""
     assert result.stderr.startswith("burst.py:")
+
+
+# Wake-up slot
+
+def wake_folder(folder, wake_freq, wake_cycles, reference_freq=7.0e9):
+    # the wake burst at half the amplitude, and a loud tone after its window that must stay out
+    time, value = tone(wake_freq, cycles=wake_cycles, amplitude=0.05)
+    late_time, late_value = tone(2.0e9, cycles=4, amplitude=0.5)
+    write(folder / "wake.txt", np.concatenate([time[:-1], late_time + time[-1]]),
+          np.concatenate([value[:-1], late_value]))
+    reference_time, reference_value = tone(reference_freq, amplitude=0.1)
+    write(folder / "bias_on.txt", reference_time, reference_value)
+    (folder / "wake_windows.txt").write_text(f"wake 0 {time[-1]:.6e}\nbias_on 0 {reference_time[-1]:.6e}\n")
+
+
+@pytest.mark.parametrize("wake_freq, wake_cycles, error", [
+    # slow and short, and fast and whole: the sign of the error follows fc
+    (6.3e9, 5, -10.0),
+    (7.7e9, 12, 10.0),
+])
+def test_wake_cli(tmp_path, wake_freq, wake_cycles, error):
+    wake_folder(tmp_path, wake_freq, wake_cycles)
+    values = dict(figures(run("wake", str(tmp_path))))
+    assert values["cycles_wake"] == wake_cycles
+    assert values["cycles_bias_on"] == 12
+    assert values["fc_wake_ghz"] == pytest.approx(wake_freq / 1e9, rel=0.01)
+    assert values["fc_bias_on_ghz"] == pytest.approx(7.0, rel=0.002)
+    assert values["wake_error_pct"] == pytest.approx(error, abs=1.0)
+    assert values["vpp_wake_mv"] == pytest.approx(100.0, rel=0.02)
+    assert values["vpp_bias_on_mv"] == pytest.approx(200.0, rel=0.02)
+    assert values["swing_bias_on_mvpp"] == pytest.approx(200.0, rel=0.02)
+
+
+@pytest.mark.parametrize("damage", ["no_reference", "missing_record", "garbled_record", "short_reference"])
+def test_wake_cli_rejects(tmp_path, damage):
+    wake_folder(tmp_path, 6.3e9, 5)
+    windows = tmp_path / "wake_windows.txt"
+    if damage == "no_reference":
+        windows.write_text(windows.read_text().splitlines(True)[0])
+    elif damage == "missing_record":
+        (tmp_path / "wake.txt").unlink()
+    elif damage == "garbled_record":
+        (tmp_path / "wake.txt").write_text("time v(ant)\n0 0\n1e-12 x\n")
+    else:
+        # a reference of five cycles has no swing
+        time, value = tone(7.0e9, cycles=5, amplitude=0.1)
+        write(tmp_path / "bias_on.txt", time, value)
+        windows.write_text(f"wake 0 1e-9\nbias_on 0 {time[-1]:.6e}\n")
+    result = run("wake", str(tmp_path))
+    assert result.returncode != 0 and result.stdout == ""
+    assert result.stderr.startswith("burst.py:")

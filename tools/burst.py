@@ -366,7 +366,32 @@ def change(folder):
     return lines + [("change_error_max_pct", max(errors))], []
 
 
-COMMANDS = {"sweep": sweep, "code8": code8, "slots": slots, "change": change, "steady": steady}
+def wake(folder):
+    # the first slot after pd against the bias-on burst; the wake window runs on to c3
+    spans = windows(folder, "wake_windows.txt", ("wake", "bias_on"))
+
+    def figures(name):
+        def figure(time, value):
+            time, value = cut(time, value, *spans[name])
+            return fc(time, value), cycles(value), np.ptp(value)
+        return figure
+
+    fc_wake, cycles_wake, vpp_wake = measure_file(folder, "wake.txt", figures("wake"))
+    fc_on, cycles_on, vpp_on = measure_file(folder, "bias_on.txt", figures("bias_on"))
+    swing_on = measure_file(folder, "bias_on.txt", lambda time, value: swing(cut(time, value, *spans["bias_on"])[1]))
+    return [
+        ("cycles_wake", cycles_wake),
+        ("cycles_bias_on", cycles_on),
+        ("fc_wake_ghz", fc_wake / 1e9),
+        ("fc_bias_on_ghz", fc_on / 1e9),
+        ("wake_error_pct", 100 * (fc_wake - fc_on) / fc_on),
+        ("vpp_wake_mv", vpp_wake * 1e3),
+        ("vpp_bias_on_mv", vpp_on * 1e3),
+        ("swing_bias_on_mvpp", swing_on * 1e3),
+    ], []
+
+
+COMMANDS = {"sweep": sweep, "code8": code8, "slots": slots, "change": change, "steady": steady, "wake": wake}
 
 
 def check_finite(lines):
@@ -385,7 +410,7 @@ def report(lines, notes, source):
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in COMMANDS:
-        print("usage: burst.py sweep|code8|slots|change|steady [DIR]", file=sys.stderr)
+        print("usage: burst.py sweep|code8|slots|change|steady|wake [DIR]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
