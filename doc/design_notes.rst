@@ -171,9 +171,10 @@ and the held-bias launch came out 1.4% slow.
 Sequencer
 ~~~~~~~~~
 
-The sequencer is a three-bit Johnson counter behind the clock gate (14 kit cells after
-synthesis), so every output is one gate of two neighbouring counter bits and one bit
-changes each step. A scratch transistor bench of the synthesised netlist, with clk,
+The sequencer is a three-bit Johnson counter behind the clock gate (20 kit cells after
+``make seq``), so every output is one gate of two neighbouring counter bits and one bit
+changes each step. Its two unused states step into the sequence on the next clk edge
+(see "Power-up and wake-up" below). A scratch transistor bench of the synthesised netlist, with clk,
 strobe and pd through sg13g2_buf_1 and strobe launched on the clk edge, gave the
 output edges below, in ps after the rising edge of the clk source. At every corner
 each output made exactly its table edges over three slots and nothing else, and a
@@ -193,8 +194,13 @@ fire fall at c3                 576    829        431
 launch fall at c4               567    813        425
 ==============================  =====  =========  ========
 
-The sequencer took 2.02 pJ a slot at typ in that bench, and it leaks 86 nA in pd at
-fast_hot (``pd``, fast_hot), the largest single share after the line and tapers.
+The table and the 2.02 pJ a slot at typ come from the first counter (14 cells), which
+left the unused states in a loop of their own, and were not rerun on the present 20
+cells. With the present counter the ``power`` bench (``signoff sim signoff/putpulse.toml
+power --corner typ --samples 0``) gave 18.58 uW, with 2.13 pJ a slot in the sequencer's
+supply. The sequencer leaks 105 nA in pd at fast_hot (``signoff sim signoff/putpulse.toml
+pd --corner fast_hot --samples 0``, 86 nA with the first counter), the largest single
+share after the line, tapers and stacks.
 
 OOK switch
 ~~~~~~~~~~
@@ -774,18 +780,23 @@ Sequencer flow
 The kit's stock OpenROAD-flow-scripts place and route pp_seq (``flow/run.sh`` with
 ``flow/config.mk`` and ``flow/pp_seq.sdc``, ``make flow`` into ``build/flow``) on a die of
 140.64 x 139.86 um, with a core of 100.32 x 102.06 um inside the TopMetal power ring. The
-flow's synthesis gives the same 14 cells as ``make seq`` (four flops, the hand-made
-sg13g2_lgcp_1 and nine gates), and the routed block holds 24 cells besides fillers
-(399 um2, 4% of the core): three clock buffers on the gated clock, six port buffers and
-one hold delay cell on pd. The ``flow`` bench (``signoff sim signoff/putpulse.toml flow
---corner typ --samples 0``, slow and fast Liberty, 5% derate,
+flow's synthesis maps the counter to 18 cells (four flops, the hand-made sg13g2_lgcp_1
+and 13 gates, against the 20 of ``make seq``, whose mapping differs), and the routed
+block holds 28 cells besides fillers (435 um2): three clock buffers on the gated clock,
+six port buffers and one hold delay cell on pd. The ``flow`` bench (``signoff sim
+signoff/putpulse.toml flow --corner typ --samples 0``, slow and fast Liberty, 5% derate,
 routed and extracted, every rule of the flow's KLayout deck on the filled GDS) gave
-violations = 0, setup_slack_ns = 7.3482 and hold_slack_ns = 0.1451. The worst hold is the counter's flop to flop path at fast. The clock gate's own
-check on strobe (DR6), with strobe 0.1 ns after the clk edge through a port buffer and
-the OR3, holds by 0.199 ns at fast, and its setup with strobe at 8 ns by 7.648 ns at
-slow. After the tree, pd's removal checks at the four flops fell 1 ps short of the 50 ps
-hold margin, since the gated edge reaches the flops 0.22 ns after clk at fast, and the
-repair put one delay cell on pd (0.298 ns left).
+violations = 0, setup_slack_ns = 7.3148 and hold_slack_ns = 0.1698. The worst hold is
+the counter's flop to flop path at fast (count[2] to count[0]), and pd's removal checks
+at the four flops hold by 0.315 ns behind the delay cell.
+
+With the first counter (14 cells, 24 routed) the same bench gave 7.3482 and 0.1451 ns.
+In that run the clock gate's own check on strobe (DR6), with strobe 0.1 ns after the clk
+edge through a port buffer and the OR3, held by 0.199 ns at fast, and its setup with
+strobe at 8 ns by 7.648 ns at slow. After the tree, pd's removal checks at the four flops
+fell 1 ps short of the 50 ps hold margin, since the gated edge reaches the flops 0.22 ns
+after clk at fast, and the repair put one delay cell on pd (0.298 ns left). The density
+figures below are from that run too.
 
 Traps met, with their fixes:
 
@@ -897,14 +908,20 @@ pd exit                                bias_en high at once and held until the n
 data, code and band                    changed only while the sequencer is idle
 bursts                                 one model burst for every one-bit slot, starting one
                                        latency (LATENCY_PS) after launch, none for a zero bit
-model errors                           none, which includes no launch before the bias has
-                                       settled and no launch falling while fire is high
+model errors                           exactly one wake-up flag for each one-bit slot whose c2
+                                       comes less than 200 ns after pd falls, and nothing
+                                       else (no launch before the bias has settled, no launch
+                                       falling while fire is high)
 =====================================  ===================================================
 
 The directed part runs 37 slots, 6 of them broken by pd at c0 to c4, and sends 28
 bursts. It includes strobe pulses rising at c1 to c4, a strobe held for two cycles,
 back-to-back slots with the second strobe at c5, a pd pulse shorter than one clk cycle,
-data changes at the strobe's own edge, and code and range changes between slots.
+data changes at the strobe's own edge, and code and range changes between slots. Its
+first slot comes 269 ns after pd falls. Six one-bit slots come early, five straight
+after a pd exit mid-slot and one with its strobe in the cycle after pd falls (62 to 112
+ns from pd to launch), so the bench expects six wake-up flags and prints
+``wake_flags = 6``.
 
 The PRF run sends 10,000 slots, one a microsecond on the first clk edge after each
 microsecond mark. A fixed-seed xorshift stream picks each bit, the strobe's offset
@@ -916,8 +933,8 @@ pd mid-cycle, and then releases it with the clock running and no strobe. It coun
 outputs that are still X or Z at either point and prints ``unknown_outputs = N``.
 
 The ``seqbench`` command bench (``benches/seqbench.sh``) runs the directed part, the PRF
-run and the reset test on the RTL. It also runs the directed part and the reset test on
-the cell netlist that signoff hands it, turned into structural Verilog by
+run, the reset test and the power-up test (below) on the RTL. It also runs the directed
+part, the reset test and the power-up test on the cell netlist that signoff hands it, turned into structural Verilog by
 ``tools/seq_verilog.py``, so the synthesised sequencer of the transistor benches is
 checked too. ``make seqbench`` runs it. The figures below come from ``signoff sim
 signoff/putpulse.toml seqbench --corner typ --samples 0``,
@@ -929,20 +946,139 @@ figure (seqbench, Icarus)                 value
 ========================================  ==========
 failures (RTL and cell netlist)           0
 unknown_outputs (RTL and cell netlist)    0
+wake-up flags expected and raised         6
 PRF slots                                 10,000
 PRF bursts                                5,068
-PRF run, CPU time                         14.5 s
-whole bench, wall time                    16 s
+PRF run, CPU time                         10.5 s
+whole bench, wall time                    12 s
 ========================================  ==========
 
 The planted fault ``tests/faults/seq_fire_late.patch`` decodes fire from count[1]
 alone, so fire falls with launch at c4. In ``signoff run signoff/putpulse.toml --only
 faults`` the patched copy printed ``failures = 10064``, and the faults check of the CI
-run of commit 42c029a caught it. ``tests/test_seqbench.py`` plants three more slips in copies of
-the RTL (launch a cycle early, fire falling after launch, a counter that leaves idle
-only on a sampled strobe) and a flop without reset. The bench catches each of them.
+run of commit 42c029a caught it. On the present counter, ``signoff sim ... seqbench`` of
+a patched copy after ``make seq`` prints ``failures = 10065``. The extra one is the
+power-up test on the cell netlist, which cannot find the flop of count[1] once synthesis
+names its net fire, and counts that as a failure.
+
+``tests/test_seqbench.py`` plants more slips in copies of the RTL (launch a cycle early,
+fire falling after launch, a counter that leaves idle only on a sampled strobe, the plain
+Johnson shift, 101 stepping to 111) and a flop without reset, and in copies of the model
+(no wake-up flag, a 300 ns wake-up). The bench catches each of them.
 The last slip passes when strobe comes late in the cycle and fails only for a strobe
 in the clk edge's own time step, which is the case that DR6 describes.
+
+Power-up and wake-up
+~~~~~~~~~~~~~~~~~~~~
+
+Unused counter states
+^^^^^^^^^^^^^^^^^^^^^
+
+A user may tie pd low, so the flops can power up in any of
+the eight states. The first counter shifted ``{count[1:0], ~count[2]}`` on every gated
+edge, which runs 010 and 101 in a loop of their own. In 010 busy (count[0] | count[2])
+was low and the gate shut, a strobe moved the counter to 101, and the next edge took it
+back to 010, so the sequencer never fired or launched again. The next state now sends
+both into the sequence on the next clk edge:
+
+=====  ===========  ===========
+state  plain shift  next state
+=====  ===========  ===========
+010    101          000 (idle)
+101    010          100 (c4)
+=====  ===========  ===========
+
+These are the only one-bit steps that send nothing a strobe did not ask for. 010 is one
+bit from 000, 011 (c1) and 110 (c3), and 101 is one bit from 100 (c4), 111 (c2) and
+001 (c0), and only idle and c4 lead to no fire or launch. Bit 2 is now set on a majority
+of the three bits, and bit 1 is kept low after 101, which leaves every legal step as it
+was. busy now ORs all three bits so that 010 opens the gate without a strobe. Every
+legal state already had count[0] or count[2] high, so the gate opens and shuts on the
+same edges as before. 101 raises bias_en and clear for one cycle, which is harmless.
+
+Power-up test
+^^^^^^^^^^^^^
+
+``benches/seq_powerup_tb.sv`` sets the counter to each of the eight
+states, with the awake flop at 0 and at 1, while clk is low and pd low. On the RTL it
+forces and releases the variables. The kit's flops keep their state in a primitive, so
+on the cell netlist it forces their D pins and gives one forced gated-clock edge, and
+``seqbench.sh`` finds the four flops by the nets they drive. After eight clk cycles
+without a strobe it gives three one-cycle strobes 2 ns after the clk edge, eight cycles
+apart, and counts the rising edges of launch and fire. It expects three of each. A start
+in c0 (001) finishes its slot, so it expects four of each there, and a start in c1 (011)
+gives four launches but three fires because fire is high already. It also checks that
+every counter step changes at most one bit and lands in a legal state, and that the
+counter ends idle. Its failures add to the bench's ``failures``.
+
+The test was run once on the first counter, its RTL and its 14-cell netlist
+(``benches/seqbench.sh`` with SEQ_RTL and SIGNOFF_NETLIST pointing at them, and the
+present benches). It printed ``failures = 24``: on the RTL and on the netlist, each of
+the four starts in 010 or 101 sent 0 launches and 0 fires against 3 and ended in 010,
+and each stayed in 010 or stepped to it rather than to a legal state. On the present counter the
+``seqbench`` figures are those of the table above.
+
+Wake-up lead in the model
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+pd parks vref, vpb, vbn and vbp at their rails, and
+bias_en rises as soon as pd falls, so the model's 30 ns bias lead alone approved a
+strobe in the cycle after pd falls. ``pp_model.sv`` now flags a launch that comes less
+than WAKE_PS (200 ns, the datasheet's wake-up) after pd last fell, or after time 0 for
+a supply that powers up with pd low. A launch gets one flag at most, and the model still
+sends its burst, since it has no shape for a burst on a bias that is coming up. The bench
+keeps its own 200 ns and expects a flag for every one-bit slot whose c2 edge comes
+earlier than that after pd falls. ``model/model_tb.sv`` now waits WAKE_PS before its
+first slot. An Icarus run of it with the typ defaults gave the same fc bin for all 32
+bursts as before (scratch run, not committed).
+
+What the IP sends
+^^^^^^^^^^^^^^^^^
+
+The ``wake`` bench (``benches/wake.sp``, ``make wake
+CORNER=<corner>``) releases pd 16 ns before the first strobe (clk 16), so the launch at
+c2 comes about 64 ns after pd falls, and compares that slot with a bias-on burst of the
+same code (380 ns of bias, as in the slots bench). It uses the slots bench's code, the
+lowest in band at each corner. The wake window runs from 8 ns before the launch to 2 ns
+before c4. The figures below come from ``signoff sim signoff/putpulse.toml wake --corner
+<corner> --samples 0 -j 1`` at each corner, with the line and bank extracted and the
+rest as schematic.
+
+=================================  =============  =============  =============
+figure                             typ            slow_cold      fast_hot
+=================================  =============  =============  =============
+code                               range 0, 9     range 1, 6     range 0, 0
+vbn before the launch (V)          0.534          0.404          0.428
+vbn, bias-on (V)                   0.586          0.635          0.477
+vbp before the launch (V)          1.160          1.043          1.261
+vbp, bias-on (V)                   0.588          0.403          0.841
+cycles, wake slot                  7              0              9
+cycles, bias-on                    12             12             12
+largest bin, wake slot (GHz)       0.212          0.027          0.213
+fc, bias-on (GHz)                  6.661          6.537          6.620
+peak to peak, wake slot (mV)       246.3          81.6           336.8
+peak to peak, bias-on (mV)         189.9          121.4          252.9
+swing, bias-on (mVpp)              171.0          101.2          236.9
+=================================  =============  =============  =============
+
+At the launch vbp is still within 60 mV of vdd, so the PMOS starvers hardly conduct and
+the line's rising edges crawl. ant takes one step down at the launch (107, 77 and
+120 mV), then stays quiet for 10 to 14 ns. At typ and fast_hot 7 and 9 slow cycles then
+follow, their period falling from about 1.1 ns to 0.45 ns (1 to 2.3 GHz), until fire
+falls at c3. At slow_cold only the step comes. No corner puts a carrier in 6.5 to
+8.0 GHz, and the wake slot's largest bin lies below 0.22 GHz, so the first strobe must
+wait for the wake-up. The run tried only the 16 ns lead. The slots bench's first slot,
+with its strobe 206 ns after pd falls, sends 12 cycles at each corner, and the time in
+between was not swept.
+
+Failures met on the way:
+
+* The first wake window ended 14 ns after the launch, as in the slots bench, and cut off
+  the slow cycles, which come 14 to 18 ns after the launch at typ. It now ends 2 ns before
+  c4.
+* With the planted fault applied, synthesis names count[1]'s net fire, and the power-up
+  test stopped the whole bench because it could not find that flop. It now counts the
+  missing flop as one failure, and the rest of the bench reports as before.
 
 Real-number model
 -----------------
