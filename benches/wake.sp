@@ -1,7 +1,7 @@
 * putpulse wake: a one-bit slot whose strobe comes 16 ns after pd falls, then a bias-on burst
 
 * pd parks vref, vpb, vbn and vbp at their rails, and this slot launches about 64 ns after
-* pd falls, against the 200 ns wake-up of the datasheet.
+* pd falls, well inside the 200 ns wake-up.
 
 .include benches/top_tb.sp
 .param code={code_in_band} band={band_in_band}
@@ -12,8 +12,8 @@ optran 1 1 1 1n 1u 0
 save v(ant) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
 let tclk = 1/62.4e6
 
-* strobe at clk 16, launch at clk 19 (c2), stacks cut at clk 20 (c3), launch falls at clk 21
-* (c4), so the window runs from 8 ns before the launch to 2 ns before c4
+* Strobe at clk 16, launch at clk 19 (c2), stacks cut at clk 20 (c3) and launch falling at
+* clk 21 (c4). A starved line can still be running at c3, so the window ends 2 ns before c4.
 tran 10p 400n 0 100p
 wrdata wake.txt v(ant)
 let wake0 = 19*tclk - 8n
@@ -22,10 +22,8 @@ echo "wake $&wake0 $&wake1" > wake_windows.txt
 
 * bias just before the launch
 let at = 19*tclk - 0.2n
-meas tran vbn find v(xdut.xcore.vbn) at=$&at
-meas tran vbp find v(xdut.xcore.vbp) at=$&at
-echo "vbn_wake_v = $&vbn"
-echo "vbp_wake_v = $&vbp"
+meas tran vbn_wake_v find v(xdut.xcore.vbn) at=$&at
+meas tran vbp_wake_v find v(xdut.xcore.vbp) at=$&at
 destroy all
 
 * same code with the bias on from pd release, 380 ns before the launch, as in slots.sp
@@ -41,9 +39,7 @@ let on0 = 27*tclk - 8n
 let on1 = 27*tclk + 14n
 echo "bias_on $&on0 $&on1" >> wake_windows.txt
 let at = 27*tclk - 0.2n
-meas tran vbn find v(xdut.xcore.vbn) at=$&at
-meas tran vbp find v(xdut.xcore.vbp) at=$&at
-echo "vbn_bias_on_v = $&vbn"
-echo "vbp_bias_on_v = $&vbp"
+meas tran vbn_bias_on_v find v(xdut.xcore.vbn) at=$&at
+meas tran vbp_bias_on_v find v(xdut.xcore.vbp) at=$&at
 .endc
 .end

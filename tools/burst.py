@@ -367,7 +367,7 @@ def change(folder):
 
 
 def wake(folder):
-    # the first slot after pd against the bias-on burst; the wake window runs on to c3
+    # The first slot after pd gives no full burst, so its swing is the peak-to-peak in its window.
     spans = windows(folder, "wake_windows.txt", ("wake", "bias_on"))
 
     def figures(name):
