@@ -956,10 +956,11 @@ whole bench, wall time                    12 s
 The planted fault ``tests/faults/seq_fire_late.patch`` decodes fire from count[1]
 alone, so fire falls with launch at c4. In ``signoff run signoff/putpulse.toml --only
 faults`` the patched copy printed ``failures = 10064``, and the faults check of the CI
-run of commit 42c029a caught it. On the present counter, ``signoff sim ... seqbench`` of
-a patched copy after ``make seq`` prints ``failures = 10065``. The extra one is the
-power-up test on the cell netlist, which cannot find the flop of count[1] once synthesis
-names its net fire, and counts that as a failure.
+run of commit 42c029a caught it. On the present counter a patched copy, built with
+``make seq`` and run with ``signoff sim signoff/putpulse.toml seqbench --corner typ
+--samples 0 -j 1``, prints ``failures = 10064``. The power-up test on its cell netlist
+finds the flop of count[1] by its input net and passes, since the slip leaves the
+counter alone.
 
 ``tests/test_seqbench.py`` plants more slips in copies of the RTL (launch a cycle early,
 fire falling after launch, a counter that leaves idle only on a sampled strobe, the plain
@@ -1003,7 +1004,8 @@ Power-up test
 states, with the awake flop at 0 and at 1, while clk is low and pd low. On the RTL it
 forces and releases the variables. The kit's flops keep their state in a primitive, so
 on the cell netlist it forces their D pins and gives one forced gated-clock edge, and
-``seqbench.sh`` finds the four flops by the nets they drive. After eight clk cycles
+``seqbench.sh`` finds the four flops by the nets they drive, or else by the next-state
+nets they sample (next_0 to next_2). After eight clk cycles
 without a strobe it gives three one-cycle strobes 2 ns after the clk edge, eight cycles
 apart, and counts the rising edges of launch and fire. It expects three of each. A start
 in c0 (001) finishes its slot, so it expects four of each there, and a start in c1 (011)
@@ -1062,14 +1064,17 @@ swing, bias-on (mVpp)              171.0          101.2          236.9
 =================================  =============  =============  =============
 
 At the launch vbp is still within 60 mV of vdd, so the PMOS starvers hardly conduct and
-the line's rising edges crawl. ant takes one step down at the launch (107, 77 and
-120 mV), then stays quiet for 10 to 14 ns. At typ and fast_hot 7 and 9 slow cycles then
-follow, their period falling from about 1.1 ns to 0.45 ns (1 to 2.3 GHz), until fire
-falls at c3. At slow_cold only the step comes. No corner puts a carrier in 6.5 to
+the line's rising edges crawl. In the v(ant) records of those runs, ant takes one step
+down 1.0, 3.3 and 0.8 ns after the launch (107, 77 and 120 mV at typ, slow_cold and
+fast_hot). At typ it then stays quiet for 12 ns, and at fast_hot for 11 ns but for one
+lone peak. Then 7 (typ) and 9 (fast_hot) slow cycles follow, their period falling from
+1.1 to 0.44 ns at typ and from 1.4 to 0.37 ns at fast_hot (about 0.7 to 2.7 GHz), and
+they end within 2 ns of c3, where fire falls. At slow_cold only the step comes. No corner puts a carrier in 6.5 to
 8.0 GHz, and the wake slot's largest bin lies below 0.22 GHz, so the first strobe must
 wait for the wake-up. The run tried only the 16 ns lead. The slots bench's first slot,
-with its strobe 206 ns after pd falls, sends 12 cycles at each corner, and the time in
-between was not swept.
+with its strobe 206 ns after pd falls, is held at exactly 12 cycles at every corner by
+the ``function`` row, and the time in between was not swept. These figures are of the
+present held-bias bank, and ``make wake`` reruns them on another.
 
 Failures met on the way:
 
@@ -1077,8 +1082,9 @@ Failures met on the way:
   the slow cycles, which come 14 to 18 ns after the launch at typ. It now ends 2 ns before
   c4.
 * With the planted fault applied, synthesis names count[1]'s net fire, and the power-up
-  test stopped the whole bench because it could not find that flop. It now counts the
-  missing flop as one failure, and the rest of the bench reports as before.
+  test stopped the whole bench because it looked for that flop by its output net alone.
+  It now falls back to the flop's input net, and a flop found by neither counts as one
+  failure while the rest of the bench still reports.
 
 Real-number model
 -----------------
