@@ -33,8 +33,29 @@ Xsel3 selb3 code3 en vdd vss sg13g2_nand2_1
 * reference, 10 uA, long for matching and a low drain-voltage drift
 XMrefsw iref en dref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMref dref vref vss vss sg13_lv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMrefn dref en vref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrefp dref enb vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrefn dref tg vref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrefp dref tgb vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* pin absorber
+* In idle the source pulls iref and its wire to vdd, and at c0 that charge (45 fC with
+* 50 fF on the pin) would land on vref and set every bias node ringing (held-bias slot 5.7%
+* fast at fast_hot, schematic). For the first 1.5 to 4 ns of the slot the pin therefore
+* discharges into its own diode, and the reference diode closes on the pin only after.
+Xlate1 late1 en vdd vss sg13g2_dlygate4sd3_1
+Xlate2 late2 late1 vdd vss sg13g2_dlygate4sd3_1
+Xlate3 late3 late2 vdd vss sg13g2_dlygate4sd3_1
+Xlate4 late4 late3 vdd vss sg13g2_dlygate4sd3_1
+Xlate5 late5 late4 vdd vss sg13g2_dlygate4sd3_1
+Xlate6 late6 late5 vdd vss sg13g2_dlygate4sd3_1
+Xlate7 late7 late6 vdd vss sg13g2_dlygate4sd3_1
+Xlate8 late late7 vdd vss sg13g2_dlygate4sd3_1
+Xtgb tgb en late vdd vss sg13g2_nand2_1
+Xtg tg tgb vdd vss sg13g2_inv_1
+Xabsorb absorb enb late vdd vss sg13g2_nor2_1
+* wide enough that the pin is within 50 mV of dref by the end of the window at typ
+XMabssw dref absorb dabs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* settles near the reference's own gate voltage at 10 uA, so little charge is left to share
+XMabs dabs dabs vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * full copy into the bank diode; the bank diode sets the unit, 0.6 uA at slow_cold
 XMcopy dcopy vref vss vss sg13_lv_nmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u

@@ -315,9 +315,11 @@ def draw_line():
 # vbn and vbp sit two tracks apart, as the line's trunks do, so the cells abut. Their
 # neighbours are the code tracks, which hold still between slots, rather than the diode
 # drains, which swing rail to rail at every bias_en edge (10 fF each beside them before).
-TRACKS = ["vss", "vdd", "iref", "dref", "vref", "dcopy", "dbank", "vpb", "ubase",
+TRACKS = ["vss", "vdd", "iref", "dabs", "dref", "vref", "dcopy", "dbank", "vpb", "ubase",
           "unit0", "unit1", "unit2", "unit3", "dn", "dc", "dp", "en",
           "enb", "pdb", "bias_enb", "selb0", "selb1", "selb2", "selb3",
+          "late1", "late2", "late3", "late4", "late5", "late6", "late7", "late",
+          "tg", "tgb", "absorb",
           "pd", "bias_en", "code0", "code1", "vbn", "code2", "vbp", "code3"]
 TRACK_PITCH = 0.6
 CHANNEL_TOP = 0.3 + TRACK_PITCH * len(TRACKS)
@@ -342,14 +344,15 @@ TRIM = "0.3u"
 
 # switches and parking devices: drain, gate, source, width
 NMOS_SWITCHES = [
-    ("iref", "en", "dref", BANK_SWITCH), ("dref", "en", "vref", BANK_SWITCH),
+    ("iref", "en", "dref", BANK_SWITCH), ("dref", "tg", "vref", BANK_SWITCH),
+    ("dref", "absorb", "dabs", "2u"), ("dabs", "dabs", "vss", "4u", "1u"),
     ("dbank", "en", "dcopy", BANK_SWITCH), ("dbank", "en", "vpb", BANK_SWITCH),
     ("dn", "en", "vbn", BANK_SWITCH), ("dp", "en", "dc", "2u"),
     ("dp", "en", "vbp", BANK_SWITCH), ("vbn", "pd", "vss", BANK_PARK),
     ("vref", "pd", "vss", BANK_PARK),
 ]
 PMOS_SWITCHES = [
-    ("dref", "enb", "vref", BANK_SWITCH), ("dbank", "enb", "vpb", BANK_SWITCH),
+    ("dref", "tgb", "vref", BANK_SWITCH), ("dbank", "enb", "vpb", BANK_SWITCH),
     ("dn", "enb", "ubase", BANK_SWITCH), ("dn", "selb0", "unit0", BANK_SWITCH),
     ("dn", "selb1", "unit1", BANK_SWITCH), ("dn", "selb2", "unit2", BANK_SWITCH),
     ("dn", "selb3", "unit3", BANK_SWITCH), ("dn", "enb", "vbn", BANK_SWITCH),
@@ -366,6 +369,17 @@ GATES = [
     ("sg13g2_nand2_1", {"Y": "selb1", "A": "code1", "B": "en"}),
     ("sg13g2_nand2_1", {"Y": "selb2", "A": "code2", "B": "en"}),
     ("sg13g2_nand2_1", {"Y": "selb3", "A": "code3", "B": "en"}),
+    ("sg13g2_dlygate4sd3_1", {"X": "late1", "A": "en"}),
+    ("sg13g2_dlygate4sd3_1", {"X": "late2", "A": "late1"}),
+    ("sg13g2_dlygate4sd3_1", {"X": "late3", "A": "late2"}),
+    ("sg13g2_dlygate4sd3_1", {"X": "late4", "A": "late3"}),
+    ("sg13g2_dlygate4sd3_1", {"X": "late5", "A": "late4"}),
+    ("sg13g2_dlygate4sd3_1", {"X": "late6", "A": "late5"}),
+    ("sg13g2_dlygate4sd3_1", {"X": "late7", "A": "late6"}),
+    ("sg13g2_dlygate4sd3_1", {"X": "late", "A": "late7"}),
+    ("sg13g2_nand2_1", {"Y": "tgb", "A": "en", "B": "late"}),
+    ("sg13g2_inv_1", {"Y": "tg", "A": "tgb"}),
+    ("sg13g2_nor2_1", {"Y": "absorb", "A": "enb", "B": "late"}),
 ]
 # pin centre and the x of its drop, relative to the cell
 GATE_PINS = {
@@ -374,6 +388,7 @@ GATE_PINS = {
                              "Y": (1.41, 2.7, 1.86)}),
     "sg13g2_nand2_1": (1.92, {"B": (0.475, 1.685, 0.475), "Y": (0.96, 2.6, 0.96),
                               "A": (1.435, 1.685, 1.435)}),
+    "sg13g2_dlygate4sd3_1": (4.32, {"A": (0.6, 1.745, 0.6), "X": (3.84, 2.6, 3.84)}),
 }
 
 
@@ -432,19 +447,22 @@ class Bank(Drawing):
 
 
 def switch_row(b, devices, kind, x0, edge, facing):
-    slot = 2.6
-    for index, (drain, gate, source, width) in enumerate(devices):
-        s = x0 + slot * index
-        strips, gates, finger = b.device(kind, width, "0.13u", 1, s + 0.8, edge, facing)
+    # drain, gate, source, width and, for a long device, its length; the slot grows with it
+    s = x0
+    for drain, gate, source, width, *rest in devices:
+        length = rest[0] if rest else "0.13u"
+        slot = 2.6 + um(length) - 0.13
+        strips, gates, finger = b.device(kind, width, length, 1, s + 0.8, edge, facing)
         depth = min(0.3, finger / 2)
         y = edge - facing * depth
         b.strip_bar([strips[0]], y, s + 0.3)
-        b.strip_bar([strips[1]], y, s + 2.2)
+        b.strip_bar([strips[1]], y, s + slot - 0.4)
         b.drop(source, s + 0.3, y, 2)
-        b.drop(drain, s + 2.2, y, 2)
+        b.drop(drain, s + slot - 0.4, y, 2)
         mid = b.gate_bar(gates, edge, facing, (gates[0][0] + gates[0][1]) / 2)
         b.drop(gate, (gates[0][0] + gates[0][1]) / 2, mid, 1)
-    return x0 + slot * len(devices)
+        s += slot
+    return s
 
 
 def reference_pair(b, x0, edge):
