@@ -745,6 +745,40 @@ slow_cold and 0.911% at fast_hot, against 2.469% and 1.321% before. At fast_hot 
 burst runs fast rather than slow (vbn 1.1 mV high and vbp 2.9 mV low at the launch), so
 that corner now sets the margin, at about a tenth of the row.
 
+Held-bias slot at the codes in band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slots bench now runs at the lowest code in band at each corner (range 1 code 6 at
+slow_cold, range 0 code 9 at typ, range 0 code 0 at fast_hot), and the iref pin carries
+45 fF of wire beside the source's 5 fF. On the landed bank that gave settle_error_pct of
+4.52, 1.15 and 6.99% at typ, slow_cold and fast_hot (``signoff sim ... slots``, line and
+bank extracted). In idle the source pulls the pin to vdd, and at c0 its charge lands on
+vref and sets every bias loop ringing. A scratch deck of the bank, line, tapers and OOK
+switch, driven with the sequencer's timing, compared the held launch's line delay with a
+bias-on launch (fast_hot, range 0 code 0, not committed):
+
+==================================================  ============  ==========
+bank (schematic unless named)                        pin 45 fF     pin 0
+==================================================  ============  ==========
+as landed, extracted                                 7.02%         1.25%
+as landed                                            5.72%         0.39%
+reference pair 16u x 2u (fc moved 8.4%, dropped)     1.24%         0.45%
+reference pair 4u x 8u                               4.43%         1.00%
+compensation caps from en and enb on the held nodes  2.75%         -3.07%
+pin absorber, 4 delay cells, 2u x 1u diode           2.15%         0.26%
+pin absorber, 8 delay cells, 4u x 1u diode           -0.20%        -0.22%
+==================================================  ============  ==========
+
+The last row is kept. For the first 1.5 to 4 ns of each slot the pin discharges into its
+own diode, and only then does the reference diode close on it. The same deck on the
+drawn bank read -0.03, -0.51 and -0.30% at fast_hot, typ and slow_cold. The slots bench
+(``signoff sim signoff/putpulse.toml slots``, line and bank extracted) then read
+settle_error_pct 0.50% at typ, 0.28% at slow_cold and 0% (the same 1 MHz bin, 6.617 GHz)
+at fast_hot, with 12 cycles in both one-bit slots and zero_vpp_mv 1.55, 0.91 and 2.74.
+The eleven added kit cells raise the pd current to 0.875 uA at fast_hot (``pd``, bank
+share 86 nA), and power reads 18.99 uW at typ (``power``, with the 20-cell sequencer).
+The long pause between strobes and the steady bench were not rerun on this bank.
+
 Many slots in a row
 ~~~~~~~~~~~~~~~~~~~
 
