@@ -6,7 +6,9 @@ transmitter on IHP SG13G2. In each 1 MHz slot whose data bit is one it sends a b
 of 12 carrier cycles into a 50 ohm antenna, and in a slot whose bit is zero it sends
 nothing (on-off keying). The carrier tunes from 6.5 to 8.0 GHz, which covers UWB
 channels 7 (6489.6 MHz) and 11 (7987.2 MHz), and a burst costs less than 20 pJ of
-supply energy at the typical corner.
+supply energy at the typical corner. A code's fc moves with supply and temperature as
+well as with process, and nothing on chip tracks them, so the system chooses the code
+for the supply and temperature in use.
 
 The carrier is made by a line of 24 current-starved inverters. A launch edge runs
 down the line, and each pair of neighbouring taps opens one window stack on the
@@ -35,7 +37,7 @@ pin        direction  function
 vdd, vss   supply     1.08 to 1.32 V, 0 to 70 C
 iref       input      10 uA reference, sunk by the IP from a source tied to vdd
 clk        input      62.4 MHz clock
-strobe     input      1 MHz PRF strobe, one clk cycle high, 0.1 to 8 ns after a rising clk edge
+strobe     input      1 MHz PRF strobe, in every slot while pd is low, one clk cycle high, 0.1 to 8 ns after a rising clk edge
 data       input      OOK bit of the coming slot
 code[3:0]  input      frequency code, 15 is the fastest
 range      input      0 selects the low range (MIM loads on), 1 the high range
@@ -76,6 +78,11 @@ Timing rules for the system:
   is busy is ignored.
 * After pd falls the bias stays on until c3 of the first slot, so the first strobe
   must come at least 200 ns after pd falls.
+* While pd is low a strobe must come in every 1 us slot, zero bits included, because
+  only a slot's bias refreshes the held vbn and vbp. A longer pause goes through pd,
+  and the first strobe after it comes at least 200 ns after pd falls. After a pause of
+  the strobe with pd low the first burst was seen to run far below its code's
+  frequency, and at fast_hot after 1 ms no burst was sent.
 * pd stops any slot at once and resets the counter. Its current is listed below with
   the clock stopped.
 

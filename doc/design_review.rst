@@ -420,3 +420,22 @@ the plan's Verification section once they ran, with these findings.
      - The planted ``range_cap_halved`` fault names tuning_gap, which it fails at
        fast_hot, where the low range's lowest code moves above 8.0 GHz.
      - The faults check of putpulse.toml.
+
+Fifth review: timing rules for the system
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - DR40
+     - A strobe pause with pd low leaks the held bias, slowing or losing the next
+       burst.
+     - serious
+     - Every slot needs a strobe, and longer pauses go through pd.
+     - No bench pauses the strobe. ``make wake`` covers pd.

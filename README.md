@@ -92,10 +92,12 @@ corners.
 A strobe opens the clock gate (sg13g2_lgcp_1), whose own latch is the only element
 that sees strobe. Between slots every bias branch is off, and vbn, vbp and the bank's
 gate nodes hold their voltage on gate capacitance, so each slot only recovers the
-droop. A zero bit keeps launch and fire from the line and the stacks, so nothing
-switches. After pd falls the bias stays on until the first slot's c3, so the first
-strobe must come at least 200 ns after pd falls. A code or range change between slots
-takes effect in the next slot with no pd pulse.
+droop. That needs a strobe in every slot while pd is low, and a longer pause goes
+through pd (the timing rules of `doc/datasheet.rst`). A zero bit keeps launch and fire
+from the line and the stacks, so nothing switches. After pd falls the bias stays on
+until the first slot's c3, so the first strobe must come at least 200 ns after pd
+falls. A code or range change between slots takes effect in the next slot with no pd
+pulse.
 
 ## Pins
 
@@ -104,7 +106,7 @@ takes effect in the next slot with no pd pulse.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iref | input | 10 uA reference, sunk by the IP from a source tied to vdd |
 | clk | input | 62.4 MHz clock |
-| strobe | input | 1 MHz PRF strobe, one clk cycle high, 0.1 to 8 ns after a rising clk edge |
+| strobe | input | 1 MHz PRF strobe, in every slot while pd is low, one clk cycle high, 0.1 to 8 ns after a rising clk edge |
 | data | input | OOK bit of the coming slot, changed only while the sequencer is idle |
 | code[3:0] | input | frequency code, 15 is fastest |
 | range | input | 0 selects the low band (MIM loads on), 1 the high band |
