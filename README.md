@@ -36,7 +36,7 @@ Every row of the specification simulates their extraction, with the rest as sche
 
 pp_line and pp_bank are simulated from the extraction of their drawn layout (wire
 capacitance), and the other blocks from their schematics with junction areas and wire
-estimates. The figures are from the CI run (`bash .ci/run` on a clean clone of commit 2b6ce58),
+estimates. The figures are from the CI run (`bash .ci/run` on a clean clone of commit 7b68988),
 which runs `signoff run` on `signoff/putpulse.toml` and `signoff/core.toml` side by
 side, and the block figures from `make blocks_doc` (`doc/blocks.rst`). The datasheet,
 `doc/datasheet.rst`, gives every row at each corner with the energy and power-down
@@ -44,27 +44,27 @@ ledgers and the model's parameters.
 
 | figure | value (typ, slow_cold, fast_hot unless named) | limit | bench |
 |---|---|---|---|
-| fc, low range, codes 0 to 15 | 5.09 to 7.52, 3.73 to 5.40, 6.62 to 9.83 GHz | | sweep |
-| fc, high range, codes 0 to 15 | 7.32 to 10.50, 5.47 to 7.74, 9.36 to 13.43 GHz | | sweep |
-| widest gap in 6.5 to 8.0 GHz | 251, 263, 257 MHz | at most 300 MHz | sweep, met |
+| fc, low range, codes 0 to 15 | 5.09 to 7.52, 3.74 to 5.40, 6.62 to 9.83 GHz | | sweep |
+| fc, high range, codes 0 to 15 | 7.32 to 10.50, 5.47 to 7.74, 9.36 to 13.42 GHz | | sweep |
+| widest gap in 6.5 to 8.0 GHz | 251, 263, 256 MHz | at most 300 MHz | sweep, met |
 | code steps where fc does not rise | 0, 0, 0 | none | sweep, met |
-| bw10 of the codes in band | 809 to 974, 812 to 963, 816 to 966 MHz | 500 to 1100 MHz | sweep, met |
-| swing of the codes in band at slow_cold | 87.2 mV (range 1 code 15, 7.74 GHz) | at least 100 mV | sweep, unmet |
+| bw10 of the codes in band | 809 to 973, 812 to 963, 816 to 966 MHz | 500 to 1100 MHz | sweep, met |
+| swing of the codes in band at slow_cold | 87.3 mV (range 1 code 15, 7.74 GHz) | at least 100 mV | sweep, unmet |
 | largest bin below 2 GHz against fc | -13.8, -10.5, -13.5 dB | | sweep |
 | cycles in the first and the held-bias one-bit slot | 12 and 12 at each corner | 12 | slots, met |
-| zero-bit slot | 1.66, 0.94, 2.71 mVpp | at most 5 mV | slots, met |
-| held-bias fc against bias-on fc (range 1 code 8) | 0.41, 0.25, 0.91% | at most 1% | slots, met |
-| held-bias fc against bias-on fc over twelve one-bit slots in a row | at most 0.40, 0.22, 0.96%, periodic from the second slot | at most 1% (the bias_startup limit) | steady, `make steady`, once, outside CI |
-| return edge at ant | 5.6, 3.2, 8.4 mVpp | 5 mV, design target | slots, unmet |
-| average power, range 1 code 15, typ | 18.31 uW | at most 20 uW | power, met |
-| power-down current, fast_hot | 0.781 uA | at most 1 uA | pd, met |
-| fc sigma/mean at code 8, 30 samples, typ | 0.83% low range, 0.76% high range | at most 3% | code8, met |
+| zero-bit slot | 1.51, 0.88, 2.75 mVpp | at most 5 mV | slots, met |
+| held-bias fc against bias-on fc (range 0 code 9, range 1 code 6, range 0 code 0) | 0.54, 0.32, 0.02% | at most 1% | slots, met |
+| held-bias fc against bias-on fc over twelve one-bit slots in a row | at most 0.40, 0.22, 0.96%, periodic from the second slot (range 1 code 8, bank before its pin absorber, `doc/design_notes.rst`) | at most 1% (the bias_startup limit) | steady, `make steady`, once, outside CI |
+| return edge at ant | 4.9, 3.2, 7.4 mVpp | 5 mV, design target | slots, unmet |
+| average power, range 1 code 15, typ | 18.99 uW | at most 20 uW | power, met |
+| power-down current, fast_hot | 0.875 uA | at most 1 uA | pd, met |
+| fc sigma/mean at code 8, 30 samples, typ | 0.78% low range, 0.74% high range | at most 3% | code8, met |
 | code steps where the drawn line's mean cell delay does not fall | 0 at each corner | none | core (core.toml), met |
 | top code at slow_cold | 7.74 GHz | 8.1 GHz, design target | sweep, unmet |
-| model fc against the transistors, all 32 codes | 0.97, 0.68, 0.94% | at most 3% | model, met |
+| model fc against the transistors, all 32 codes | 0.97, 0.68, 0.93% | at most 3% | model, met |
 | sequencer bench failures and unknown outputs after reset | 0 and 0 (10,000-slot PRF run included) | none | seqbench, met |
-| flow violations, setup and hold slack (slow and fast Liberty, 5% derate) | 0, 7.348 ns, 0.145 ns | none, at least 0 | flow, met |
-| CI wall time on 8 cores | 45.8 minutes: core.toml 2703 s (spec 1689 s, faults 1014 s) beside putpulse.toml 2575 s (spec 2065 s, faults 510 s), 325 CPU-minutes; 49.0 minutes for commit 5876122 | 30 minutes | unmet |
+| flow violations, setup and hold slack (slow and fast Liberty, 5% derate) | 0, 7.315 ns, 0.170 ns | none, at least 0 | flow, met |
+| CI wall time on 8 cores | 52.5 minutes: core.toml 3096 s (spec 1816 s, faults 1279 s) beside putpulse.toml 2906 s (spec 2304 s, faults 600 s), about 369 CPU-minutes of machine busy time | 30 minutes | unmet |
 
 ![v(ant) over the slots bench at typ](doc/slots_typ.png)
 
