@@ -39,7 +39,7 @@ layout_png: build/layout/pp_line.gds build/layout/pp_bank.gds tools/layout_png.p
 	$(PYTHON_EXE) tools/layout_png.py build/layout/pp_bank.gds build/layout/pp_line.gds --gap 0 \
 		-o doc/core_layout.png --width 1800 --height 800
 
-test:
+test: seq
 	$(PYTHON) -m pytest -q tests
 
 # line, tapers and combiner with the bias held on, at one corner
