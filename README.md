@@ -64,7 +64,7 @@ ledgers and the model's parameters.
 | model fc against the transistors, all 32 codes | 0.97, 0.68, 0.93% | at most 3% | model, met |
 | sequencer bench failures and unknown outputs after reset | 0 and 0 (10,000-slot PRF run included) | none | seqbench, met |
 | flow violations, setup and hold slack (slow and fast Liberty, 5% derate) | 0, 7.315 ns, 0.170 ns | none, at least 0 | flow, met |
-| CI wall time on 8 cores | 52.5 minutes: core.toml 3096 s (spec 1816 s, faults 1279 s) beside putpulse.toml 2906 s (spec 2304 s, faults 600 s), about 369 CPU-minutes of machine busy time | 30 minutes | unmet |
+| CI wall time and CPU time on 8 cores | 53.0 minutes and 374 CPU-minutes (`/usr/bin/time -v bash .ci/run` on a clean clone of commit ab51724): core.toml 3119 s (spec 1913 s, faults 1205 s) beside putpulse.toml 2925 s (spec 2354 s, faults 570 s) | 30 minutes, 200 CPU-minutes | unmet |
 
 ![v(ant) over the slots bench at typ](doc/slots_typ.png)
 
